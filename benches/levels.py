@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Conversion figures from the line levels that a bench deck wrote."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from khomet import measure, stimuli  # noqa: E402
+
+
+def conversion(stimulus, levels_path, columns):
+    codes = stimulus.codes[-1][:columns]
+    levels = measure.read_values(levels_path, [f"line{column}" for column in range(columns)])
+    points = sorted(zip(codes, levels))
+    if points[0][0] != 0 or points[-1][0] != 255:
+        raise measure.MeasureError("the endpoints must be codes 0 and 255")
+    errors = measure.endpoint_errors([stimulus.stair.step(code) for code, _ in points], [level for _, level in points])
+    return points, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["conv_gamma", "conv_linear"])
+    parser.add_argument("levels", nargs="?", help="default: levels.txt in $SIGNOFF_DIR or here")
+    args = parser.parse_args(argv)
+    path = args.levels or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "levels.txt")
+    try:
+        points, errors = conversion(stimuli.STIMULI[args.bench], path, 8)
+    except (OSError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for (code, level), error in zip(points, errors):
+        print(f"code_{code}_line_v = {level:.6f}")
+        print(f"code_{code}_error_mv = {error * 1e3:.3f}")
+    name = "gamma_err_mv" if args.bench == "conv_gamma" else "inl_mv"
+    print(f"{name} = {abs(measure.worst(errors)) * 1e3:.3f}")
+    print(f"swing_v = {points[-1][1] - points[0][1]:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+* One Khomet column
+.subckt channel ramp vs vb line kh_in kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd vss
+
+* hold phase
+xls_kh kh_in kh kh_b vddl vdd vss ls
+
+* charge-metering track-and-hold
+xth ramp t s kp1 kh_b kr_b vs vdd vss th_inv
+xcap t b s vss cap_array
+xref b vb kc kh_b kb vdd vss ref_gen
+
+* output stage and pipelining switch
+xout b x kp2_b kd vdd vss out_pmos
+xtg x line kg kg_b vdd vss tgate
+
+* estimated wire loads
+* Metal2 at 0.2 fF/um on an 80 um by 120 um column floorplan: T, S, B and X
+* cross the capacitor array once, shared nets run one column pitch
+ct t vss 16f
+cs s vss 16f
+cb b vss 12f
+cx x vss 24f
+ckh kh_b vss 16f
+cramp ramp vss 16f
+cvs vs vss 16f
+cvb vb vss 16f
+ckp1 kp1 vss 16f
+ckr kr_b vss 16f
+ckc kc vss 16f
+ckb kb vss 16f
+ckg kg vss 16f
+ckgb kg_b vss 16f
+ckp2 kp2_b vss 16f
+ckd kd vss 16f
+.ends channel

@@ -1,0 +1,1 @@
+"""Khomet bench stimuli, measurements and error model."""

@@ -1,0 +1,58 @@
+"""Figures computed from the levels that a bench writes."""
+
+import math
+import re
+
+_ROW = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_values(path, names):
+    """The named `name = number` rows of a file; every name must be there once, as a finite number."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = _ROW.match(line)
+            if match and match[1] in names:
+                if match[1] in found:
+                    raise MeasureError(f"{path}: {match[1]} given twice")
+                try:
+                    value = float(match[2])
+                except ValueError:
+                    raise MeasureError(f"{path}: {match[1]} is not a number: {match[2]!r}") from None
+                if not math.isfinite(value):
+                    raise MeasureError(f"{path}: {match[1]} is {value}")
+                found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def endpoint_errors(stair_levels, line_levels):
+    """Line error of each point after the gain and offset that map the first and last points exactly.
+
+    The points are given in code order; the first and last are the endpoints.
+    """
+    if len(stair_levels) != len(line_levels) or len(stair_levels) < 3:
+        raise MeasureError("need at least three points, as many stair levels as line levels")
+    stair_span = stair_levels[-1] - stair_levels[0]
+    if stair_span == 0:
+        raise MeasureError("the staircase has no span")
+    gain = (line_levels[-1] - line_levels[0]) / stair_span
+    return [line - (line_levels[0] + gain * (stair - stair_levels[0])) for stair, line in zip(stair_levels, line_levels)]
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    return max(errors, key=abs)
+
+
+def worst_drift(starts, ends):
+    """Largest magnitude of change between paired readings."""
+    if len(starts) != len(ends) or not starts:
+        raise MeasureError("need as many end readings as start readings, at least one")
+    return max(abs(end - start) for start, end in zip(starts, ends))
