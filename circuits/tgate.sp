@@ -1,0 +1,12 @@
+* Line transmission gate
+.subckt tgate x line kg kg_b vdd vss
+
+* NMOS side
+* carries the low end of the line, under 500 Ohm at 0.9 V
+XN x kg line vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* PMOS side
+* the width sets both the worst on-resistance near 2.3 V and the line-side drain leakage, about 0.11 pA/um
+* at fast_hot, so 8 um keeps under 1 kOhm at tt and under 1 pA open; minimum length
+XP x kg_b line vdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends tgate
