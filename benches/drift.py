@@ -24,9 +24,9 @@ def drifts(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("readings", nargs="?", help="default: drift.txt in $SIGNOFF_DIR or here")
+    parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR or here")
     args = parser.parse_args(argv)
-    path = args.readings or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "drift.txt")
+    path = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
         figures = drifts(path)
     except (OSError, measure.MeasureError) as error:

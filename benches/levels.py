@@ -13,7 +13,7 @@ from khomet import measure, stimuli  # noqa: E402
 
 def conversion(stimulus, levels_path, columns):
     codes = stimulus.codes[-1][:columns]
-    levels = measure.read_values(levels_path, [f"line{column}" for column in range(columns)])
+    levels = measure.read_values(levels_path, [f"level{column}" for column in range(columns)])
     points = sorted(zip(codes, levels))
     if points[0][0] != 0 or points[-1][0] != 255:
         raise measure.MeasureError("the endpoints must be codes 0 and 255")
@@ -24,11 +24,12 @@ def conversion(stimulus, levels_path, columns):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv_gamma", "conv_linear"])
-    parser.add_argument("levels", nargs="?", help="default: levels.txt in $SIGNOFF_DIR or here")
+    parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR or here")
     args = parser.parse_args(argv)
-    path = args.levels or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "levels.txt")
+    path = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
         points, errors = conversion(stimuli.STIMULI[args.bench], path, 8)
+        held_from, held_to = measure.read_values(path, ["b_held_from", "b_held_to"])
     except (OSError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -38,6 +39,10 @@ def main(argv=None):
     name = "gamma_err_mv" if args.bench == "conv_gamma" else "inl_mv"
     print(f"{name} = {abs(measure.worst(errors)) * 1e3:.3f}")
     print(f"swing_v = {points[-1][1] - points[0][1]:.6f}")
+    early = [abs(error) for (code, _), error in zip(points, errors) if 0 < code < 8]
+    if early:
+        print(f"early_codes_error_mv = {max(early) * 1e3:.3f}")
+    print(f"b_held_drift_mv = {(held_to - held_from) * 1e3:.3f}")
     return 0
 
 

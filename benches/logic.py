@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench of khomet_ctrl: a self-checking Verilator bench and an Icarus reset test.
-
-Run from the project root. It builds from rtl/ into a fresh folder ($SIGNOFF_DIR if set, else
-build/logic), runs both benches, and prints exactly two lines on standard output:
-
-    failures = N          mismatches and break-before-make faults found by the Verilator bench
-    reset_unknowns = N    X or Z samples on the outputs in the Icarus reset test
-
-If a tool is missing, or a build or a run fails, or a bench's result line is missing or garbled,
-it prints neither line, says why on standard error, and exits with 1. Logs stay in the folder.
-"""
+"""Logic bench: the self-checking Verilator bench and the Icarus reset test."""
 import os
 import re
 import shutil

@@ -8,7 +8,7 @@ acodes [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c2
 .model code_source d_source(input_file="$ROOT/benches/stimuli/power_codes.txt")
 
 .save v(vdd) v(vddl) v(vs_src) v(vb_src) v(stair_src) i(vvdd) i(vvddl) i(vvs) i(vvb) i(vstair)
-.tran 1n {t_stop}
+.tran 10n {t_stop}
 
 * energy of every supply and reference over one whole line
 .meas tran energy_vvdd integ par('-v(vdd)*i(vvdd)') from={t_power_from} to={t_power_to}
@@ -18,8 +18,4 @@ acodes [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c2
 .meas tran energy_vstair integ par('-v(stair_src)*i(vstair)') from={t_power_from} to={t_power_to}
 .meas tran analog_uw param='(energy_vvdd+energy_vvddl+energy_vvs+energy_vvb+energy_vstair)/(t_power_to-t_power_from)/8*1e6'
 
-.control
-run
-print analog_uw > power.txt
-.endc
 .end

@@ -14,6 +14,6 @@ rline line load 2k
 cline load 0 10p
 
 .save v(line)
-.tran 1n {t_stop}
+.tran 10n {t_stop}
 .meas tran mid_code_v find v(line) at={t_level}
 .end

@@ -6,7 +6,7 @@
 XN x kg line vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PMOS side
-* the width sets both the worst on-resistance near 2.3 V and the line-side drain leakage, about 0.11 pA/um
-* at fast_hot, so 8 um keeps under 1 kOhm at tt and under 1 pA open; minimum length
+* 8 um keeps the worst on-resistance, near 2.3 V, under 1 kOhm at tt; open at fast_hot it leaks
+* about 20 pA into a code-0 line, 36 uV in 18 us
 XP x kg_b line vdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends tgate

@@ -1,20 +1,13 @@
-// Khomet controller: times the switches of eight charge-metering gamma DAC columns.
-// A shared counter walks the 312 clocks of a line (0..311) while a shared staircase rises one
-// step per clock in clocks 0..255; each column closes its hold switch kh[i] on the falling edge
-// inside the clock whose count equals its code. The shared phases follow the edge table below,
-// codes load at clock 300 for the next line, and reset holds the state of clock 291.
-//
-// Ports: code is packed, column i at code[8*i+7 : 8*i]. All outputs are active high and each is
-// driven by a flip-flop (kr by an AND of two flip-flops that never change together), so none can
-// glitch.
-// "At c" is the rising edge that starts clock c; "at c.5" is the falling edge inside clock c.
-// The clock numbers below are the only place the timing is written; which edge (rising or
-// falling) each one uses is fixed by the flip-flop that implements it, as its comment says.
+// Khomet controller for eight charge-metering gamma DAC columns.
+// A shared counter walks the 312 clocks of a line while the external staircase rises one step per
+// clock in clocks 0 to 255, and each column closes its hold switch kh[i] on the falling edge inside
+// the clock whose count equals its code. The shared phases follow the edge table below, codes load
+// at clock 300 for the next line, and reset holds the state of clock 291.
 module khomet_ctrl (
     input  logic        clk,
-    input  logic        rst_n,       // active low, asynchronous assert
+    input  logic        rst_n,
     input  logic [63:0] code,        // column i at bits 8*i+7 .. 8*i
-    output logic [ 7:0] kh,          // hold switch of each column
+    output logic [ 7:0] kh,
     output logic        kp1,
     output logic        kb,
     output logic        kc,
@@ -22,17 +15,17 @@ module khomet_ctrl (
     output logic        kg,
     output logic        kp2,
     output logic        kd,
-    output logic        line_start   // high exactly during clock 0
+    output logic        line_start
 );
   localparam int COLUMNS = 8;
 
   typedef logic [8:0] count_t;
 
-  localparam count_t LINE_LAST = 9'd311;  // last clock of a line
-  localparam count_t RESET_CLOCK = 9'd291;  // counter value held while rst_n is low
-  localparam count_t CODE_LOAD = 9'd300;  // rising edge: code registers load the inputs
+  localparam count_t LINE_LAST = 9'd311;
+  localparam count_t RESET_CLOCK = 9'd291;
+  localparam count_t CODE_LOAD = 9'd300;
 
-  // Edge table. ON is where the output is asserted, OFF where it is released.
+  // edge table, clock numbers of the rising edge unless marked falling
   localparam count_t KH_OFF = 9'd257;  // falling edge 257.5 (kh is set at code.5)
   localparam count_t KC_ON = 9'd303;  // rising
   localparam count_t KC_OFF = 9'd257;  // rising
@@ -51,24 +44,23 @@ module khomet_ctrl (
   localparam count_t LS_ON = 9'd0;  // rising, line_start
   localparam count_t LS_OFF = 9'd1;  // rising
 
-  // The clock after c, around the line.
+  // next clock around the line
   function automatic count_t next_clock(count_t c);
     return (c == LINE_LAST) ? 9'd0 : c + 9'd1;
   endfunction
 
-  // The clock before c, around the line.
+  // previous clock around the line
   function automatic count_t prev_clock(count_t c);
     return (c == 9'd0) ? LINE_LAST : c - 9'd1;
   endfunction
 
-  // True when clock c lies in the window from on (included) to off (excluded), around the line.
+  // clock c inside [on, off) around the line
   function automatic logic in_window(count_t c, count_t on, count_t off);
     if (on <= off) return (c >= on) && (c < off);
     return (c >= on) || (c < off);
   endfunction
 
-  // Reset values: the state during clock RESET_CLOCK. A rising-edge output is then what its edge
-  // at RESET_CLOCK made it; a falling-edge output is what its edge inside the clock before made it.
+  // reset values, the state during clock 291
   localparam count_t RESET_PREV = prev_clock(RESET_CLOCK);
   localparam logic KC_RESET = in_window(RESET_CLOCK, KC_ON, KC_OFF);
   localparam logic KR_SET_RESET = in_window(RESET_CLOCK, KR_ON, next_clock(KR_OFF));
@@ -79,11 +71,10 @@ module khomet_ctrl (
   localparam logic KP1_RESET = in_window(RESET_CLOCK, KP1_ON, KP1_OFF);
   localparam logic KB_RESET = in_window(RESET_CLOCK, KB_ON, KB_OFF);
   localparam logic LS_RESET = in_window(RESET_CLOCK, LS_ON, LS_OFF);
-  // Codes reset to 0, so kh's window then starts at 0.5.
   localparam logic KH_RESET = in_window(RESET_PREV, 9'd0, KH_OFF);
 
-  count_t count;  // the clock of the line that is running now
-  count_t count_next;  // the clock that the next rising edge starts
+  count_t count;
+  count_t count_next;
 
   assign count_next = next_clock(count);
 
@@ -92,7 +83,7 @@ module khomet_ctrl (
     else count <= count_next;
   end
 
-  // Code registers: clocked only by the rising edge at CODE_LOAD, through a clock gate.
+  // code registers, clock-gated to the load edge
   logic       load_en;
   logic       code_clk;
   logic [7:0] code_q[COLUMNS];
@@ -111,8 +102,7 @@ module khomet_ctrl (
       else code_q[i] <= code[8*i+:8];
     end
 
-    // Hold switch: set at code.5, released at KH_OFF.5. A code is at most 255 < KH_OFF, so the
-    // set and the release never fall in the same clock.
+    // hold switch
     always_ff @(negedge clk or negedge rst_n) begin
       if (!rst_n) kh[i] <= KH_RESET;
       else if (count == {1'b0, code_q[i]}) kh[i] <= 1'b1;
@@ -120,7 +110,7 @@ module khomet_ctrl (
     end
   end
 
-  // Rising-edge phases: each flip-flop looks at the clock its next edge starts.
+  // rising-edge phases
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) kc <= KC_RESET;
     else if (count_next == KC_ON) kc <= 1'b1;
@@ -157,17 +147,15 @@ module khomet_ctrl (
     else if (count_next == LS_OFF) line_start <= 1'b0;
   end
 
-  // Falling-edge phase kp2: each flip-flop looks at the clock it is inside.
+  // falling-edge phase
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) kp2 <= KP2_RESET;
     else if (count == KP2_ON) kp2 <= 1'b1;
     else if (count == KP2_OFF) kp2 <= 1'b0;
   end
 
-  // kr rises on a rising edge and falls on a falling edge, so it is the AND of two flip-flops:
-  // kr_set rises at KR_ON and falls one rising edge after KR_OFF; kr_cut is low from KR_OFF.5
-  // to the falling edge after. Each changes only while the other holds kr low or high, so the
-  // AND has no glitch.
+  // kr rises on a rising edge and falls on a falling edge, so it is the AND of two flip-flops.
+  // Each of them changes only while the other already holds kr, which keeps the AND free of glitches.
   logic kr_set;
   logic kr_cut;
 

@@ -1,19 +1,9 @@
 #!/usr/bin/env python3
-"""Make a copy of ngspice's Verilator shim that handles ports wider than 32 bits.
+"""Copy of ngspice's Verilator shim that handles ports wider than 32 bits.
 
-The shim that `ngspice vlnggen` compiles into every d_cosim library sets and reads port bits
-with `1 << bit` on an int, so on a port of 33 to 64 bits the bits from 31 up land in the wrong
-place, and a port of more than 64 bits does not compile. Measured with ngspice-45 and
-Verilator 5.046: a 36-bit input mapped bits 0..30 correctly and bits 31..35 wrongly.
-khomet_cosim's input vector has 66 bits, so this script writes a corrected copy into a build
-folder, and the Makefile points vlnggen's `sourcepath` at that folder.
-
-Each replacement must match the number of times stated below; if ngspice's shim changes, the
-script stops with an error instead of writing a copy that might be wrong.
-
-Usage: cosim_shim.py SRC_DIR OUT_DIR
-  SRC_DIR  ngspice's shim sources (holds verilator_shim.cpp, verilator_main.cpp, ngspice/)
-  OUT_DIR  folder to write; created, and its earlier contents replaced
+The stock shim sets and reads port bits with `1 << bit` on an int, so bits from 31 up of the
+controller's 66-bit input land in the wrong place. Every replacement must match the count given
+below, so a changed shim stops the build instead of giving a wrong copy.
 """
 import re
 import shutil

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Logic power of khomet_ctrl over one whole line at 15.625 MHz.
-
-Run from the project root. It synthesises the netlist (make synth, which reuses
-build/synth/khomet_ctrl.v when it is up to date), simulates it in Icarus with the kit's cell
-models for one line with the codes 0 36 73 109 146 182 219 255, cuts the VCD to exactly that
-line (312 clocks, starting 1 ns before the rising edge of clock 0, so each of the line's clock
-edges is inside once), and has OpenSTA read the typical 1.2 V Liberty, the netlist and the VCD and
-report_power. It prints one line, `logic_uw = X`, the total power in microwatts averaged over
-the line. The outputs carry no external load. Work and logs are in build/power/.
-
-It exits with 1, printing no figure, if a tool is missing or any step fails or says something
-that cannot be read.
-"""
+"""Logic power of khomet_ctrl over one line at 15.625 MHz, from OpenSTA on the synthesised netlist."""
 import os
 import re
 import shutil

@@ -1,0 +1,167 @@
+"""Tests of the bench measurements and stimuli."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from khomet import measure, stimuli, timing
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(relpath, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / relpath)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+levels = load("benches/levels.py", "khomet_levels")
+drift = load("benches/drift.py", "khomet_drift")
+power_total = load("benches/power_total.py", "khomet_power_total")
+
+
+def write(tmp_path, text, name="run.log"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# endpoint error
+
+def test_endpoint_error_known_answer():
+    # a 0.5 V bow at the middle point, gain 2 between the endpoints
+    errors = measure.endpoint_errors([0.0, 1.0, 2.0], [1.0, 3.5, 5.0])
+    assert errors == pytest.approx([0.0, 0.5, 0.0])
+
+
+def test_endpoint_error_sign_follows_the_line():
+    assert measure.endpoint_errors([0.0, 1.0, 2.0], [1.0, 2.5, 5.0])[1] == pytest.approx(-0.5)
+
+
+def test_endpoint_error_on_inverted_line():
+    # a falling transfer has a negative gain and the same bow
+    assert measure.endpoint_errors([0.0, 1.0, 2.0], [5.0, 3.5, 1.0])[1] == pytest.approx(0.5)
+
+
+def test_endpoint_error_needs_three_points_and_a_span():
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_errors([0.0, 1.0], [0.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_errors([1.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+
+
+@pytest.mark.parametrize("errors", [[0.001, -0.004, 0.002], [0.002, 0.001, -0.004], [-0.004, 0.002, 0.001]])
+def test_worst_keeps_sign_in_any_order(errors):
+    assert measure.worst(errors) == -0.004
+
+
+@pytest.mark.parametrize("pairs", [([1.0, 2.0], [1.003, 1.999]), ([2.0, 1.0], [1.999, 1.003])])
+def test_worst_drift_in_both_orders(pairs):
+    assert measure.worst_drift(*pairs) == pytest.approx(0.003)
+
+
+def test_worst_drift_counts_a_fall():
+    assert measure.worst_drift([1.0], [0.995]) == pytest.approx(0.005)
+
+
+# reading values
+
+def test_read_values_known_answer(tmp_path):
+    path = write(tmp_path, "noise\nlevel0              =  1.040544e+00\nother = 3\nlevel1 = -2.5e-3\n")
+    assert measure.read_values(path, ["level0", "level1"]) == [1.040544, -0.0025]
+
+
+@pytest.mark.parametrize("text", ["level0 = 1.0\n", "level0 = 1.0\nlevel1 = failed\n", "level0 = 1.0\nlevel1 = nan\n",
+                                  "level0 = 1.0\nlevel1 = 2.0\nlevel1 = 2.0\n", ""])
+def test_read_values_refuses_missing_garbled_or_twice(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(write(tmp_path, text), ["level0", "level1"])
+
+
+def test_read_values_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_values(tmp_path / "absent.log", ["level0"])
+
+
+# stimuli
+
+def test_staircase_levels():
+    stair = stimuli.Staircase(r0=1.0, pedestal=0.05, first_step=0.03, span=0.8, gamma=2.2)
+    assert stair.level(0) == pytest.approx(1.03)
+    assert stair.level(255) == pytest.approx(1.83)
+    assert stair.level(128) == pytest.approx(1.03 + 0.8 * (128 / 255) ** 2.2)
+    assert stair.level(256) == pytest.approx(1.05)
+    assert stair.level(311) == pytest.approx(1.0)
+
+
+def test_timeline_counts_from_the_first_edge_after_reset():
+    line = timing.Timeline()
+    assert line.clock_start(-1, 292) == pytest.approx(160.0)
+    assert line.clock_start(0, 0) == pytest.approx(160.0 + 20 * 64.0)
+    assert line.clock_start(1, 0) - line.clock_start(0, 0) == pytest.approx(312 * 64.0)
+
+
+def test_pause_delays_only_the_later_edges():
+    paused = timing.Timeline(((0, 256, 1000.0),))
+    plain = timing.Timeline()
+    assert paused.clock_start(0, 255) == plain.clock_start(0, 255)
+    assert paused.clock_start(0, 256) == plain.clock_start(0, 256) + 1000.0
+
+
+def test_code_vectors_are_lsb_first_column_first():
+    rows = stimuli.code_vectors([[1, 128]], timing.Timeline()).split()
+    assert rows[0] == "0.000000000e+00"
+    assert rows[1:] == ["1s"] + ["0s"] * 7 + ["0s"] * 7 + ["1s"]
+
+
+def test_pwl_holds_each_level_until_its_change():
+    points = stimuli.pwl_points([(10.0, 2.0), (5.0, 1.0)], 0.0, 1.0)
+    assert points == [(0.0, 0.0), (5.0, 0.0), (6.0, 1.0), (10.0, 1.0), (11.0, 2.0)]
+
+
+# bench scripts
+
+def conversion_log(levels_by_column, held=(0.2, 0.2)):
+    rows = [f"level{column} = {level!r}" for column, level in enumerate(levels_by_column)]
+    rows += [f"b_held_from = {held[0]}", f"b_held_to = {held[1]}"]
+    return "\n".join(rows) + "\n"
+
+
+def test_levels_on_a_straight_linear_transfer(tmp_path, capsys):
+    stair = stimuli.STIMULI["conv_linear"].stair
+    codes = stimuli.STIMULI["conv_linear"].codes[-1]
+    line = [0.9 + 2.25 * (stair.step(code) - stair.step(0)) for code in codes]
+    line[codes.index(36)] += 0.004
+    assert levels.main(["conv_linear", str(write(tmp_path, conversion_log(line, (0.2, 0.2005))))]) == 0
+    out = capsys.readouterr().out
+    assert "inl_mv = 4.000" in out
+    assert f"swing_v = {line[-1] - line[0]:.6f}" in out
+    assert "b_held_drift_mv = 0.500" in out
+
+
+def test_levels_refuses_a_missing_column(tmp_path):
+    text = conversion_log([1.0] * 8).replace("level3 = 1.0\n", "")
+    assert levels.main(["conv_gamma", str(write(tmp_path, text))]) == 1
+
+
+def test_drift_picks_the_worst_column(tmp_path, capsys):
+    rows = []
+    for column in range(8):
+        rows += [f"held_from{column} = 1.0", f"held_to{column} = {1.0 + (0.002 if column == 5 else 0.0001)}",
+                 f"line_from{column} = 2.0", f"line_to{column} = {2.0 - (0.0012 if column == 2 else 0.0)}"]
+    assert drift.main([str(write(tmp_path, "\n".join(rows) + "\n"))]) == 0
+    out = capsys.readouterr().out
+    assert "held_drift_mv = 2.0000" in out
+    assert "line_drift_mv = 1.2000" in out
+
+
+def test_drift_refuses_a_failed_reading(tmp_path):
+    rows = [f"held_from{c} = 1.0\nheld_to{c} = 1.0\nline_from{c} = 1.0\nline_to{c} = 1.0" for c in range(8)]
+    text = "\n".join(rows).replace("line_to4 = 1.0", "line_to4 = failed")
+    assert drift.main([str(write(tmp_path, text))]) == 1
+
+
+def test_power_refuses_a_missing_analog_figure(tmp_path):
+    assert power_total.main([str(write(tmp_path, "other = 1\n"))]) == 1
