@@ -12,13 +12,30 @@ from khomet import measure, stimuli  # noqa: E402
 
 
 def conversion(stimulus, levels_path, columns):
+    """Line levels by code and their endpoint errors, taking the first column of a repeated code."""
     codes = stimulus.codes[-1][:columns]
     levels = measure.read_values(levels_path, [f"level{column}" for column in range(columns)])
-    points = sorted(zip(codes, levels))
+    first = {}
+    for code, level in zip(codes, levels):
+        first.setdefault(code, level)
+    points = sorted(first.items())
     if points[0][0] != 0 or points[-1][0] != 255:
         raise measure.MeasureError("the endpoints must be codes 0 and 255")
     errors = measure.endpoint_errors([stimulus.stair.step(code) for code, _ in points], [level for _, level in points])
     return points, errors
+
+
+def history(stimulus, levels_path):
+    """Spread of the levels of columns that convert the same code after different codes."""
+    history, codes = stimulus.codes
+    levels = measure.read_values(levels_path, [f"level{column}" for column in range(len(codes))])
+    by_code = {}
+    for before, code, level in zip(history, codes, levels):
+        by_code.setdefault(code, {})[before] = level
+    spreads = [max(seen.values()) - min(seen.values()) for seen in by_code.values() if len(seen) > 1]
+    if not spreads:
+        raise measure.MeasureError("no code is converted after two different codes")
+    return max(spreads)
 
 
 def main(argv=None):
@@ -43,6 +60,8 @@ def main(argv=None):
     if early:
         print(f"early_codes_error_mv = {max(early) * 1e3:.3f}")
     print(f"b_held_drift_mv = {(held_to - held_from) * 1e3:.3f}")
+    if args.bench == "conv_linear":
+        print(f"history_mv = {history(stimuli.STIMULI[args.bench], path) * 1e3:.3f}")
     return 0
 
 

@@ -10,7 +10,7 @@ STAIR_EDGE_NS = 2.0
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
-LINEAR_CODES = [0, 2, 7, 36, 73, 146, 219, 255]
+LINEAR_CODES = [0, 0, 7, 36, 73, 146, 219, 255]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -18,7 +18,7 @@ class Staircase:
     r0: float = 0.95
     pedestal: float = 0.06
     first_step: float = 0.03
-    span: float = 0.76
+    span: float = 0.78
     gamma: float = 2.2
 
     def step(self, code):

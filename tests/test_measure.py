@@ -165,3 +165,19 @@ def test_drift_refuses_a_failed_reading(tmp_path):
 
 def test_power_refuses_a_missing_analog_figure(tmp_path):
     assert power_total.main([str(write(tmp_path, "other = 1\n"))]) == 1
+
+
+@pytest.mark.parametrize("after_high, after_low", [(1.0406, 1.0400), (1.0400, 1.0406)])
+def test_history_spread_in_both_orders(tmp_path, after_high, after_low):
+    stimulus = stimuli.STIMULI["conv_linear"]
+    history, codes = stimulus.codes
+    line = [1.0 + 0.007 * code for code in codes]
+    line[0], line[1] = after_high, after_low
+    assert history[0] != history[1] and codes[0] == codes[1]
+    assert levels.history(stimulus, write(tmp_path, conversion_log(line))) == pytest.approx(0.0006)
+
+
+def test_history_needs_a_repeated_code(tmp_path):
+    assert levels.main(["conv_gamma", str(write(tmp_path, conversion_log([1.0 + 0.01 * c for c in range(8)])))]) == 0
+    with pytest.raises(measure.MeasureError):
+        levels.history(stimuli.STIMULI["conv_gamma"], write(tmp_path, conversion_log([1.0] * 8)))

@@ -1,0 +1,126 @@
+Khomet design
+=============
+
+Each column holds the shared staircase by charge metering. During the ramp the NMOS TM1, gate on
+the staircase, meters charge from T into CM, so S follows the staircase one threshold lower and T
+falls by three times the rise of S (CM:CO is 12:4 units of 0.5 pF). On the falling clock edge in
+the step that matches the column's code, TH lifts S to vdd and TM1 is cut off from its source side
+with almost no channel charge. The step is carried to the bottom plate B of CO: T is restored to
+vs, and B rises by the held step. The PMOS TM2, gate on B, then meters the precharged data line
+down until it nears cutoff one threshold above B. B was clamped before the ramp by the
+diode-connected PMOS TMR from vb, which matches TM2, so the two thresholds cancel and code 0 lands
+near vb. TM1's threshold cancels too, because the spill sets S one threshold below the staircase before the ramp and only the rise of S reaches T.
+
+None of the blocks carries a bias current. Power goes into charging CM and the line once a line,
+the level shifters' edges and the controller's clock.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - file
+     - ports
+   * - track-and-hold (TM1, TP1, TH, TR)
+     - circuits/th_inv.sp
+     - ramp t s kp1 kh_b kr_b vs vdd vss
+   * - capacitor array, 12 units for CM and 4 for CO
+     - circuits/cap_array.sp
+     - t b s vss
+   * - reference and clamp (TMR, TBH, TBR, TB)
+     - circuits/ref_gen.sp
+     - b vb kc kh_b kb vdd vss
+   * - output stage (TP2, TM2, TD)
+     - circuits/out_pmos.sp
+     - b x kp2_b kd vdd vss
+   * - line switch
+     - circuits/tgate.sp
+     - x line kg kg_b vdd vss
+   * - level shifter, 1.2 V to 3.3 V
+     - circuits/ls.sp
+     - in out out_b vddl vdd vss
+   * - one column
+     - circuits/channel.sp
+     - ramp vs vb line kh_in kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd vss
+   * - eight columns and seven shared phase shifters
+     - circuits/khomet.sp
+     - ramp vs vb line0..7 kh_in0..7 kp1_in kb_in kc_in kr_in kg_in kp2_in kd_in vddl vdd vss
+   * - controller
+     - rtl/khomet_ctrl.sv
+     - clk rst_n code[63:0] kh[7:0] kp1 kb kc kr kg kp2 kd line_start
+
+Pins of the IP are vdd (3.0 to 3.6 V), vddl (1.08 to 1.32 V), vss, ramp, vs (vdd less 0.2 V, a
+quiet reference), vb (0.9 V), clk (15.625 MHz), rst_n, the codes and the eight lines. Column i's
+code is code[8i+7:8i].
+
+Timing
+------
+
+A line is 312 clocks (19.968 us). Clock c counts from the first step of the staircase. "At c" is
+the rising edge that starts clock c, and c.5 the falling edge inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - on
+     - off
+     - what it does
+   * - staircase
+     - step c in clocks 0 to 255
+     - pedestal from 256, R0 at 311
+     - shared ramp, 30 mV above R0 at step 0
+   * - kh[i]
+     - code.5
+     - 257.5
+     - hold: TH lifts S, TBH opens the clamp
+   * - kc
+     - 303
+     - 257
+     - clamp switch TBR
+   * - kr
+     - 258
+     - 311.5
+     - TR restores T to vs
+   * - kg
+     - 259
+     - 291
+     - line switch
+   * - kp2
+     - 259.5
+     - 262.5
+     - precharge of X and the line
+   * - kd
+     - 263
+     - 259
+     - metering sink of TM2, on through blanking so X stays pinned
+   * - kp1
+     - 292
+     - 294
+     - S to ground, then spill
+   * - kb
+     - 292
+     - 302
+     - B to ground, long enough for T to settle after a high code
+   * - line_start
+     - 0
+     - 1
+     - marks clock 0 for the staircase source
+
+Codes are loaded on the rising edge at clock 300, so codes presented before it are converted on
+the line that starts 12 clocks later. After reset the counter starts at 291, so the first load
+comes 9 clocks after reset and the first line is a whole one. The reset state is the state of
+clock 291: TP1, TP2, TB and the line switch open, TR and TD on.
+
+Every pair of switches that could fight is break-before-make by at least half a clock (TH and TP1,
+TP2 and TD, TB and TBR, TB and the line switch), and the logic bench checks each of them on every
+clock of two lines and a reset.
+
+Staircase
+---------
+
+The benches use R0 = 0.95 V, a first step of 30 mV, a span of 0.76 V over 255 steps (gamma 2.2 or
+linear), and a pedestal of 60 mV during the spill (doc/notes/pedestal.rst). The staircase, clock,
+vs and vb reach the circuit through source impedances with real edges.

@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the requirements
+and the plan. Findings 1 to 16 are theirs, cases S1 to S3 come from a second reading of the plan,
+and each is given with the failing case, its severity, the fix or the reason for none, the run
+that covers it and what that run measured on the first whole circuit. Unless a line says
+otherwise, the figures come from ``signoff run signoff/khomet.toml`` on the schematic with
+estimated wire loads, with the staircase span at 0.76 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - measured now
+   * - 1
+     - CM:CO of 1:1 needs 3.6 V of stacked swing on T and S, more than the 3.0 V supply
+     - high
+     - CM:CO = 12:4 units of 0.5 pF
+     - conv_linear, least T less S at code 255 over the ramp (t_minus_s_min_v), at least 0.12 V
+     - 0.187 V at slow_cold, 0.424 V at tt, 0.641 V at fast_hot
+   * - 2
+     - a PMOS output stage cannot meter from T, which sits near 2 V
+     - high
+     - the sample moves to CO's bottom plate B, and T is restored to vs before the drive
+     - conv_gamma, B before the drive at codes 0 and 255, inside 0.13 to 2.1 V
+     - 0.126 to 1.762 V at slow_cold, 0.293 to 1.968 V at fast_hot; code 0 at slow_cold is 4 mV
+       under the plan's 0.13 V but above ground
+   * - 3
+     - TM1's body tied to S forward-biases its drain junction in hold and empties the sample
+     - high
+     - TM1's body is the grounded substrate
+     - hold at fast_hot, and the planted fault tm1_body_to_s against the hold row
+     - held level moves 0.113 mV in 22 us; the fault is caught
+   * - 4
+     - a PMOS clamp switch cannot pass B0, 0.1 to 0.4 V
+     - high
+     - TBR is an NMOS switch on kc
+     - conv_gamma, B0 at the end of reset (b0_v)
+     - 0.171 V at slow_cold, 0.265 V at tt, 0.383 V at fast_hot; the comparison with a separate
+       measurement of TMR's threshold is not run yet
+   * - 5
+     - the clamp only sources current, so B creeps back after T stops, longer for early codes
+     - medium
+     - TBH, a per-column switch in series with the clamp, opens with kh
+     - the plan's run with the ramp extended by 2 us is not built; conv_linear prints the movement
+       of B for code 0 from its hold to the end of the ramp (b_held_drift_mv)
+     - -21.5 mV at tt, -31.4 mV at slow_cold, -4.6 mV at fast_hot; this is T and B moving
+       together after the hold edge, which reaches the line only through 1 - alpha (about 1.5 %)
+   * - 6
+     - kh overlapping kp1 shorts vdd to ground through TH and TP1
+     - high
+     - kh falls at 257.5 and kp1 rises at 292; every fighting pair is break-before-make by half a
+       clock
+     - logic bench, non-overlap of every pair on every clock of two lines and a reset
+     - 0 failures
+   * - 7
+     - B grounded while the line switch is still closed pulls the line down
+     - high
+     - kg off at 291, kb on at 292, kd on through blanking so X stays pinned
+     - logic bench; hold, line drift across the kb edge; planted fault kb_early against the logic
+       bench
+     - 0 failures; line drift 0.022 mV over 18 us at fast_hot; the fault gives 36 failures
+   * - 8
+     - level shifters power up in any state, and a weak pull-down may not flip at vddl 1.08 V
+       against vdd 3.6 V
+     - high
+     - 4 um pull-downs against 0.5 um by 2 um loads; reset values open TP1, TP2, TB and the line
+       switch; the counter restarts at 291
+     - ls_flip at slow_cold and at the crossing ss, vdd 3.6 V, vddl 1.08 V; conversion benches start
+       from reset
+     - flips from the wrong state in 1.9 ns at slow_cold and 1.7 ns at the crossing, and still
+       flips at vddl 0.85 V (signoff sim ls_flip, both corners)
+   * - 9
+     - the 30 mV step does not fit the blanking, so the first codes carry a decaying error
+     - high
+     - the staircase rests on a pedestal during the spill and drops to R0 one clock before the ramp;
+       the pedestal is 60 mV, not 20 mV (doc/notes/pedestal.rst)
+     - conv_linear, error of the early codes after the endpoint fit, at most 2 mV
+     - 0.8 mV at tt, 4.7 mV at slow_cold, 5.4 mV at fast_hot (codes 2 and 7); the pedestal does
+       not track temperature, which is open
+   * - 10
+     - a spill that ends too close to ground stops following its time law
+     - medium
+     - R0 near 0.95 V and a long TM1
+     - conv_linear, S0 at slow_cold, at least 0.1 V
+     - 0.227 V at slow_cold
+   * - 11
+     - TM1 leaves saturation at the fast corner, 85 C and 3.0 V
+     - high
+     - long TM1 and the 3:1 ratio
+     - the figure of finding 1 at fast_hot with vdd 3.0 V, a crossing
+     - not run yet; on the pending list with the other crossings
+   * - 12
+     - a minimum TR leaks more than the hold allows at code 255 and fast_hot
+     - high
+     - TR 0.6 um by 2 um; TM1 held well below its reverse threshold
+     - hold at fast_hot, codes 0, 128 and 255
+     - worst 0.113 mV in 22 us; the plan's 270 fA budget should read 270 pA
+   * - 13
+     - the gamma staircase's slope changes tenfold, so TM1's lag and creep give a floor near 115 mV
+     - high
+     - none in this architecture; both gamma rows stay binding and pending, and three recorded
+       attempts aim at the term (doc/gamma_attempts.rst)
+     - conv_gamma at every corner
+     - 118.2 mV at tt, 99.2 to 145.3 mV over the corners (attempt 1)
+   * - 14
+     - TM2's gate charge couples the line step into B, with a voltage dependence
+     - medium
+     - CO of 2 pF against TM2's 8 um2 gate; X pinned while B is reset
+     - conv_gamma, B before and after the drive at codes 0 and 255
+     - +1.6 mV at code 0 and +10.6 mV at code 255 at tt; the difference is mostly gain, which the
+       endpoint correction takes out
+   * - 15
+     - the logic takes about 5 uW of the 16 uW unless the code registers' clock is gated
+     - medium
+     - the code registers sit behind the kit's clock gate and load once a line
+     - power at tt, analog from ngspice and logic from OpenSTA with the bench's activity
+     - 9.80 uW per column, of which 3.80 uW is logic
+   * - 16
+     - an absolute window around the plan's nominal lets a corner sit up to 60 mV from typical
+     - medium
+     - the threshold row is a goal on the distance from the typical corner's mid-code level
+     - thresh at every process corner at nominal supply, and 20 mismatch samples at tt
+     - 19.8 mV from typical (slow_cold process), sigma 2.0 mV
+   * - S1
+     - after code 255, grounding B drags T 2 V low; a 50 kOhm TR does not recover in a 128 ns kb
+       pulse, the floating B is lifted above B0 and the next line is off by hundreds of millivolts
+     - high
+     - kb lasts from 292 to 302 and kc starts at 303; TR is about 35 kOhm; the conversion benches run
+       a history line of codes 255 and 0 before the judged line (doc/notes/clamp_reset.rst)
+     - the project's row line_history: code 0 after a line of 255 against code 0 after a line of 0,
+       at most 2 mV, in conv_linear at every corner
+     - see the results table of the README
+   * - S2
+     - the linearity row can pass on schematics because no extracted core is planned
+     - high
+     - a core cell with both metering stages and the capacitor array, drawn by a KLayout script, with
+       a configuration of kind analog that runs DRC, LVS and the linearity row on its extracted
+       netlist at every corner
+     - not built yet; on the pending list (metering_layout, linearity_extracted)
+     - the linearity row is judged on schematics until then
+   * - S3
+     - the plan never says when codes load, and the staircase source cannot tell clock 0
+     - medium
+     - codes load on the rising edge at clock 300, which also serves the first line after reset,
+       and the registered output line_start is high during clock 0
+     - logic bench: a code change takes effect only at the load edge, and line_start is checked on
+       every line
+     - 0 failures
+
+Minor points from the review: vs is a quiet reference, and the benches give it 200 Ohm and 100 pF;
+TR's on-resistance during the drive is part of the restore, and the conversion benches include it.
