@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Hold figures from the readings that the hold deck wrote."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -22,19 +20,12 @@ def drifts(path):
     return figures
 
 
+def figures(path):
+    return [(name, f"{value:.4f}") for name, value in drifts(path).items()]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR or here")
-    args = parser.parse_args(argv)
-    path = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        figures = drifts(path)
-    except (OSError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return measure.script(figures, __doc__, argv)
 
 
 if __name__ == "__main__":

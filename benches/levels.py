@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Conversion figures from the line levels that a bench deck wrote."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -38,31 +36,26 @@ def history(stimulus, levels_path):
     return max(spreads)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["conv_gamma", "conv_linear"])
-    parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR or here")
-    args = parser.parse_args(argv)
-    path = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        points, errors = conversion(stimuli.STIMULI[args.bench], path, 8)
-        held_from, held_to = measure.read_values(path, ["b_held_from", "b_held_to"])
-    except (OSError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def figures(path, bench):
+    stimulus = stimuli.STIMULI[bench]
+    points, errors = conversion(stimulus, path, 8)
+    held_from, held_to = measure.read_values(path, ["b_held_from", "b_held_to"])
+    rows = []
     for (code, level), error in zip(points, errors):
-        print(f"code_{code}_line_v = {level:.6f}")
-        print(f"code_{code}_error_mv = {error * 1e3:.3f}")
-    name = "gamma_err_mv" if args.bench == "conv_gamma" else "inl_mv"
-    print(f"{name} = {abs(measure.worst(errors)) * 1e3:.3f}")
-    print(f"swing_v = {points[-1][1] - points[0][1]:.6f}")
+        rows += [(f"code_{code}_line_v", f"{level:.6f}"), (f"code_{code}_error_mv", f"{error * 1e3:.3f}")]
+    name = "gamma_err_mv" if bench == "conv_gamma" else "inl_mv"
+    rows += [(name, f"{abs(measure.worst(errors)) * 1e3:.3f}"), ("swing_v", f"{points[-1][1] - points[0][1]:.6f}")]
     early = [abs(error) for (code, _), error in zip(points, errors) if 0 < code < 8]
     if early:
-        print(f"early_codes_error_mv = {max(early) * 1e3:.3f}")
-    print(f"b_held_drift_mv = {(held_to - held_from) * 1e3:.3f}")
-    if args.bench == "conv_linear":
-        print(f"history_mv = {history(stimuli.STIMULI[args.bench], path) * 1e3:.3f}")
-    return 0
+        rows.append(("early_codes_error_mv", f"{max(early) * 1e3:.3f}"))
+    rows.append(("b_held_drift_mv", f"{(held_to - held_from) * 1e3:.3f}"))
+    if bench == "conv_linear":
+        rows.append(("history_mv", f"{history(stimulus, path) * 1e3:.3f}"))
+    return rows
+
+
+def main(argv=None):
+    return measure.script(figures, __doc__, argv, ["conv_gamma", "conv_linear"])
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Power of one column: the analog share from the power deck plus an eighth of the logic."""
 
-import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -25,20 +23,14 @@ def logic_uw():
     return measure.read_values(report, ["logic_uw"])[0]
 
 
+def figures(path):
+    analog = measure.read_values(path, ["analog_uw"])[0]
+    logic = logic_uw()
+    return [("logic_uw_per_column", f"{logic / COLUMNS:.4f}"), ("power_uw", f"{analog + logic / COLUMNS:.4f}")]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR or here")
-    args = parser.parse_args(argv)
-    path = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        analog = measure.read_values(path, ["analog_uw"])[0]
-        logic = logic_uw()
-    except (OSError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"logic_uw_per_column = {logic / COLUMNS:.4f}")
-    print(f"power_uw = {analog + logic / COLUMNS:.4f}")
-    return 0
+    return measure.script(figures, __doc__, argv)
 
 
 if __name__ == "__main__":

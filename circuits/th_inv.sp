@@ -14,6 +14,6 @@ XTP1 s kp1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XTH s kh_b vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset of T to vs
-* long and narrow for hold leakage; 35 kOhm settles CO to 1 mV well inside the kb pulse
-XTR t kr_b vs vdd sg13_hv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* long for hold leakage; about 18 kOhm settles CO after a code-255 line well inside the kb pulse at slow_cold
+XTR t kr_b vs vdd sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends th_inv

@@ -1,7 +1,10 @@
 """Figures computed from the levels that a bench writes."""
 
+import argparse
 import math
+import os
 import re
+import sys
 
 _ROW = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -56,3 +59,25 @@ def worst_drift(starts, ends):
     if len(starts) != len(ends) or not starts:
         raise MeasureError("need as many end readings as start readings, at least one")
     return max(abs(end - start) for start, end in zip(starts, ends))
+
+
+def script(figures, description, argv=None, benches=()):
+    """Command line of a bench script: prints figures(run log[, bench]) as `name = value` rows.
+
+    The run log is the argument, or run.log in $SIGNOFF_DIR, or here. A missing or unreadable
+    figure prints nothing and returns 1.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    if benches:
+        parser.add_argument("bench", choices=benches)
+    parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR or here")
+    args = parser.parse_args(argv)
+    path = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        rows = figures(path, args.bench) if benches else figures(path)
+    except (OSError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {value}")
+    return 0

@@ -1,8 +1,4 @@
-// Stimulus for the logic power estimate (scripts/logic_power.py) on the synthesised netlist.
-// Reset from time 0, released at 40 ns; the rising edge at 96 ns moves the counter to 292, so
-// clock 0 of the first line starts at 96 + 20 * 64 = 1376 ns. The codes 0 36 73 109 146 182 219
-// 255 load at clock 300 before it. The run ends one clock after that line, and every
-// line_start rise is printed so the script can check that the line began where expected.
+// One line of khomet_ctrl's synthesised netlist for the logic power estimate
 `timescale 1ns / 10ps
 
 module khomet_power_tb;

@@ -1,25 +1,14 @@
 """Tests of the parsing in benches/logic.py, scripts/logic_power.py and scripts/cosim_shim.py."""
-import importlib.util
-from pathlib import Path
-
 import pytest
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load(relpath, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / relpath)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from conftest import load_script
 
 
-logic = load("benches/logic.py", "khomet_logic_bench")
-power = load("scripts/logic_power.py", "khomet_logic_power")
-shim = load("scripts/cosim_shim.py", "khomet_cosim_shim")
+logic = load_script("benches/logic.py", "khomet_logic_bench")
+power = load_script("scripts/logic_power.py", "khomet_logic_power")
+shim = load_script("scripts/cosim_shim.py", "khomet_cosim_shim")
 
 
-# --- benches/logic.py: result lines ------------------------------------------------------------
+# logic bench result lines
 
 def test_result_line_known_answer():
     text = "noise\nTB_INFO lines=6\nTB_RESULT failures=3 checks=55424\n- done\n"
@@ -60,7 +49,7 @@ def test_result_tag_must_be_whole_word():
         logic.parse_result("XTB_RESULT failures=0 checks=1", "TB_RESULT", ["failures"])
 
 
-# --- scripts/logic_power.py: report_power and VCD window --------------------------------------
+# logic power report and VCD window
 
 REPORT = """Annotated 1200 pin activities.
 Group                  Internal  Switching    Leakage      Total
@@ -145,7 +134,7 @@ def test_vcd_window_garbled_fails():
         power.window_vcd(VCD.replace("$enddefinitions $end", ""), 8e-9, 10e-9)
 
 
-# --- scripts/cosim_shim.py ---------------------------------------------------------------------
+# cosim shim copy
 
 def test_shim_widen_rejects_unknown_text():
     with pytest.raises(ValueError):

@@ -1,25 +1,14 @@
 """Tests of the bench measurements and stimuli."""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
+from conftest import load_script
 
 from khomet import measure, stimuli, timing
 
-ROOT = Path(__file__).resolve().parents[1]
 
-
-def load(relpath, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / relpath)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-levels = load("benches/levels.py", "khomet_levels")
-drift = load("benches/drift.py", "khomet_drift")
-power_total = load("benches/power_total.py", "khomet_power_total")
+levels = load_script("benches/levels.py", "khomet_levels")
+drift = load_script("benches/drift.py", "khomet_drift")
+power_total = load_script("benches/power_total.py", "khomet_power_total")
 
 
 def write(tmp_path, text, name="run.log"):

@@ -4,23 +4,27 @@ Clamp reset after a high code
 When B is grounded at clock 292, CO drags T down by the held step, up to 2 V after code 255,
 and TR must bring T back to vs before TB lets go of B. If T is still low then, its recovery
 lifts the floating B above B0, the clamp can only source current, and the next line is off by
-hundreds of millivolts. With the two-clock kb pulse of the plan and a 50 kOhm TR that is what
-happens (second review, case 1).
+hundreds of millivolts. The second review worked this case through for the plan's two-clock kb
+pulse and a 50 kOhm TR (case S1 of the design review); it was not simulated in that form here.
 
 Fix
 ---
 
 kb now lasts from clock 292 to 302, and kc starts at 303, so T settles before the clamp starts.
-TR is 0.6 um by 2 um (about 35 kOhm, 70 ns on CO), narrow and long for the hold leakage but fast
-enough for the longer pulse. TR also carries the spill current of S, which stretches its
-recovery to about 200 ns, and the ten clocks still cover that.
+TR also carries the spill current of S, which stretches its recovery. TR was first 0.6 um by
+2 um (about 35 kOhm at tt). That was enough at tt (0.45 mV between the two histories) but not at
+slow_cold (2.87 mV against the project's 2 mV row line_history), so TR is now 1.2 um by 2 um,
+still long for the hold leakage.
 
 The conversion benches run two lines: the first alternates codes 255 and 0 across the columns,
 and the second is the one judged, so code 0 follows a line of 255 and code 255 follows a line
-of 0.
+of 0. In conv_linear the first two columns both convert code 0, one after 255 and one after 0,
+and their difference is the figure history_mv.
 
 Runs
 ----
 
 In the one-column development deck (see the pedestal note), code 0 after a line of 255 landed
-0.4 mV from code 0 after a line of 0, and code 255 after 255 landed 0.8 mV from 255 after 0.
+0.4 mV from code 0 after a line of 0 at tt. The 0.45 mV and 2.87 mV above are conv_linear's
+history_mv in ``signoff run signoff/khomet.toml`` with the 0.6 um TR; the figures with the
+present TR are in the README.

@@ -1,8 +1,4 @@
-// Self-checking bench of khomet_ctrl for Verilator (--binary --timing).
-// It drives reset, codes and a 15.625 MHz clock, keeps its own model of the line written from the
-// specification's edge table (not from the RTL), and checks every output in both halves of every
-// clock, the instant of every output change, and the half-clock break-before-make of each pair.
-// It ends with one line "TB_RESULT failures=N checks=M" and never stops early.
+// Self-checking Verilator bench of khomet_ctrl against its own model of the edge table
 `timescale 1ns / 1ps
 // The bench reacts to rst_n and to output changes at once, by design.
 /* verilator lint_off SYNCASYNCNET */
@@ -11,8 +7,7 @@
 /* verilator lint_off INITIALDLY */
 
 module khomet_ctrl_tb;
-  // ---------------------------------------------------------------------------------------------
-  // The specification's table in half clocks of a line: h = 2c is the rising edge that starts
+  // edge table in half clocks of a line: h = 2c is the rising edge that starts
   // clock c, h = 2c + 1 the falling edge inside it. An output is high for on <= h < off (around
   // the line when on > off). kh's window starts at 2*code + 1 in each column.
   localparam int LINE = 312;
@@ -38,7 +33,6 @@ module khomet_ctrl_tb;
   // State while rst_n is low, as the specification lists it (kr and kd high, all else low).
   localparam logic [NOBS-1:0] RESET_STATE = (1 << B_KR) | (1 << B_KD);
 
-  // ---------------------------------------------------------------------------------------------
   logic        clk = 1'b0;
   logic        rst_n;  // asserted at time 0 by the stimulus, with a nonblocking assignment
   logic [63:0] code = '0;
@@ -63,7 +57,6 @@ module khomet_ctrl_tb;
   logic [NOBS-1:0] obs;
   assign obs = {line_start, kd, kp2, kg, kr, kc, kb, kp1, kh};
 
-  // ---------------------------------------------------------------------------------------------
   // Model state, updated by the clock process before it moves clk, and by the reset tasks.
   int          clock_no = RESET_CLOCK;  // clock of the line now running
   int          line_no = -1;  // lines started since time 0
@@ -130,7 +123,6 @@ module khomet_ctrl_tb;
     return e;
   endfunction
 
-  // ---------------------------------------------------------------------------------------------
   // Clock: 64 ns, first rising edge at 32 ns. The model moves with the rising edge.
   initial begin
     forever begin
@@ -148,7 +140,6 @@ module khomet_ctrl_tb;
     end
   end
 
-  // ---------------------------------------------------------------------------------------------
   // Every output change: it must fall on a clock or reset edge, and keep break-before-make.
   logic [NOBS-1:0] obs_last;
   int unsigned changes[NOBS];
@@ -205,7 +196,6 @@ module khomet_ctrl_tb;
     obs_last = obs;
   end
 
-  // ---------------------------------------------------------------------------------------------
   // Sampling 16 ns after each clock edge: the value against the table, and the number and instant
   // of changes since the previous sample (one change, on the edge that opened this half).
   logic [NOBS-1:0] sample_last = 'x;
@@ -243,7 +233,6 @@ module khomet_ctrl_tb;
     check_sample();
   end
 
-  // ---------------------------------------------------------------------------------------------
   // Stimulus helpers.
   function automatic logic [63:0] pack(logic [7:0] c0, logic [7:0] c1, logic [7:0] c2,
                                        logic [7:0] c3, logic [7:0] c4, logic [7:0] c5,
@@ -282,7 +271,6 @@ module khomet_ctrl_tb;
     rst_n = 1'b1;
   endtask
 
-  // ---------------------------------------------------------------------------------------------
   int lines_after;
 
   initial begin

@@ -1,8 +1,4 @@
-// Reset test of khomet_ctrl for Icarus Verilog (iverilog -g2012).
-// rst_n is low from time 0 for four clocks and then released; from the first rising clock edge
-// on, every output bit is sampled in both halves of every clock for two lines and a half, and
-// each sample that is X or Z counts as one unknown. It ends with one line
-// "RESET_RESULT unknowns=N samples=M".
+// Icarus reset test of khomet_ctrl, counting X and Z on the outputs
 `timescale 1ns / 1ps
 
 module khomet_reset_tb;
