@@ -75,6 +75,7 @@ $(SYNTH_NET): $(RTL_CTRL)
 # main job: one eight-column conversion at the typical corner
 main: build
 	$(SIGNOFF) sim $(CONFIG) conv_gamma --corner tt
+	@grep -E "^code_[0-9]+_line_v|^gamma_err_mv|^swing_v" $(BUILD_DIR)/signoff/khomet.sim.conv_gamma/spec/conv_gamma/tt/post.log
 
 # one bench at one corner, for example: make hold CORNER=fast_hot
 $(BENCHES): build

@@ -17,7 +17,6 @@ XCM11 s vss cap_cmim w=18.2u l=18.2u
 XCM12 s vss cap_cmim w=18.2u l=18.2u
 
 * sampling capacitor CO, top plate on T
-* B gets the bottom plate because its swing is the smaller one
 XCO1 t b cap_cmim w=18.2u l=18.2u
 XCO2 t b cap_cmim w=18.2u l=18.2u
 XCO3 t b cap_cmim w=18.2u l=18.2u

@@ -10,5 +10,6 @@ XTP2 x kp2_b vdd vdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16
 XTM2 d b x x sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * metering sink
+* 2 um keeps its drop small while TM2 is still strongly on
 XTD d kd vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends out_pmos

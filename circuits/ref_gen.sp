@@ -6,12 +6,14 @@
 XTMR m m vb vb sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * per-column clamp release, opens with kh
+* 1 um at minimum length, so its drop at the clamp's sub-uA current is negligible
 XTBH n kh_b m vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * clamp switch at B
-* NMOS because B0 sits only 0.1 to 0.4 V above ground
+* NMOS because B0 sits only 0.1 to 0.4 V above ground; sized as TBH
 XTBR b kc n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * B to ground before each clamp
+* TR, not this switch, sets how fast CO settles
 XTB b kb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ref_gen

@@ -121,6 +121,6 @@ clock of two lines and a reset.
 Staircase
 ---------
 
-The benches use R0 = 0.95 V, a first step of 30 mV, a span of 0.76 V over 255 steps (gamma 2.2 or
-linear), and a pedestal of 60 mV during the spill (doc/notes/pedestal.rst). The staircase, clock,
+The benches use R0 = 0.95 V, a first step of 30 mV, a span of 0.78 V over 255 steps (gamma 2.2 or
+linear), and a pedestal of 60 mV during the spill (note Spill pedestal). The staircase, clock,
 vs and vb reach the circuit through source impedances with real edges.

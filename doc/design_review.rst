@@ -6,7 +6,7 @@ and the plan. Findings 1 to 16 are theirs, cases S1 to S3 come from a second rea
 and each is given with the failing case, its severity, the fix or the reason for none, the run
 that covers it and what that run measured on the first whole circuit. Unless a line says
 otherwise, the figures come from ``signoff run signoff/khomet.toml`` on the schematic with
-estimated wire loads, with the staircase span at 0.76 V.
+estimated wire loads, at commit 07d4e3b.
 
 .. list-table::
    :header-rows: 1
@@ -23,26 +23,26 @@ estimated wire loads, with the staircase span at 0.76 V.
      - high
      - CM:CO = 12:4 units of 0.5 pF
      - conv_linear, least T less S at code 255 over the ramp (t_minus_s_min_v), at least 0.12 V
-     - 0.187 V at slow_cold, 0.424 V at tt, 0.641 V at fast_hot
+     - 0.142 V at slow_cold, 0.372 V at tt, 0.586 V at fast_hot
    * - 2
      - a PMOS output stage cannot meter from T, which sits near 2 V
      - high
      - the sample moves to CO's bottom plate B, and T is restored to vs before the drive
      - conv_gamma, B before the drive at codes 0 and 255, inside 0.13 to 2.1 V
-     - 0.126 to 1.762 V at slow_cold, 0.293 to 1.968 V at fast_hot; code 0 at slow_cold is 4 mV
+     - 0.109 to 1.790 V at slow_cold, 0.288 to 2.005 V at fast_hot; code 0 at slow_cold is 21 mV
        under the plan's 0.13 V but above ground
    * - 3
      - TM1's body tied to S forward-biases its drain junction in hold and empties the sample
      - high
      - TM1's body is the grounded substrate
      - hold at fast_hot, and the planted fault tm1_body_to_s against the hold row
-     - held level moves 0.113 mV in 22 us; the fault is caught
+     - held level moves 0.115 mV in 22 us; the fault is caught
    * - 4
      - a PMOS clamp switch cannot pass B0, 0.1 to 0.4 V
      - high
      - TBR is an NMOS switch on kc
      - conv_gamma, B0 at the end of reset (b0_v)
-     - 0.171 V at slow_cold, 0.265 V at tt, 0.383 V at fast_hot; the comparison with a separate
+     - 0.201 V at slow_cold, 0.307 V at tt, 0.436 V at fast_hot; the comparison with a separate
        measurement of TMR's threshold is not run yet
    * - 5
      - the clamp only sources current, so B creeps back after T stops, longer for early codes
@@ -50,7 +50,7 @@ estimated wire loads, with the staircase span at 0.76 V.
      - TBH, a per-column switch in series with the clamp, opens with kh
      - the plan's run with the ramp extended by 2 us is not built; conv_linear prints the movement
        of B for code 0 from its hold to the end of the ramp (b_held_drift_mv)
-     - -21.5 mV at tt, -31.4 mV at slow_cold, -4.6 mV at fast_hot; this is T and B moving
+     - -18.3 mV at tt, -27.7 mV at slow_cold, -1.4 mV at fast_hot; this is T and B moving
        together after the hold edge, which reaches the line only through 1 - alpha (about 1.5 %)
    * - 6
      - kh overlapping kp1 shorts vdd to ground through TH and TP1
@@ -65,7 +65,8 @@ estimated wire loads, with the staircase span at 0.76 V.
      - kg off at 291, kb on at 292, kd on through blanking so X stays pinned
      - logic bench; hold, line drift across the kb edge; planted fault kb_early against the logic
        bench
-     - 0 failures; line drift 0.022 mV over 18 us at fast_hot; the fault gives 36 failures
+     - 0 failures; line drift 0.023 mV over 18 us at fast_hot; the fault is caught (36 failures
+       when it was first run by hand)
    * - 8
      - level shifters power up in any state, and a weak pull-down may not flip at vddl 1.08 V
        against vdd 3.6 V
@@ -80,10 +81,10 @@ estimated wire loads, with the staircase span at 0.76 V.
      - the 30 mV step does not fit the blanking, so the first codes carry a decaying error
      - high
      - the staircase rests on a pedestal during the spill and drops to R0 one clock before the ramp;
-       the pedestal is 60 mV, not 20 mV (doc/notes/pedestal.rst)
+       the pedestal is 60 mV, not 20 mV (note Spill pedestal)
      - conv_linear, error of the early codes after the endpoint fit, at most 2 mV
-     - 0.8 mV at tt, 4.7 mV at slow_cold, 5.4 mV at fast_hot (codes 2 and 7); the pedestal does
-       not track temperature, which is open
+     - 1.95 mV at tt, 5.93 mV at slow_cold, 3.96 mV at fast_hot (code 7); the pedestal does not
+       track temperature, which is open
    * - 10
      - a spill that ends too close to ground stops following its time law
      - medium
@@ -99,44 +100,45 @@ estimated wire loads, with the staircase span at 0.76 V.
    * - 12
      - a minimum TR leaks more than the hold allows at code 255 and fast_hot
      - high
-     - TR 0.6 um by 2 um; TM1 held well below its reverse threshold
+     - TR 1.2 um by 2 um; TM1 held well below its reverse threshold
      - hold at fast_hot, codes 0, 128 and 255
-     - worst 0.113 mV in 22 us; the plan's 270 fA budget should read 270 pA
+     - worst 0.115 mV in 22 us; the plan's 270 fA budget should read 270 pA
    * - 13
      - the gamma staircase's slope changes tenfold, so TM1's lag and creep give a floor near 115 mV
      - high
      - none in this architecture; both gamma rows stay binding and pending, and three recorded
-       attempts aim at the term (doc/gamma_attempts.rst)
+       attempts aim at the term (Gamma conversion attempts)
      - conv_gamma at every corner
-     - 118.2 mV at tt, 99.2 to 145.3 mV over the corners (attempt 1)
+     - 116.2 mV at tt, 98.5 to 143.2 mV over the corners (attempt 1)
    * - 14
      - TM2's gate charge couples the line step into B, with a voltage dependence
      - medium
      - CO of 2 pF against TM2's 8 um2 gate; X pinned while B is reset
      - conv_gamma, B before and after the drive at codes 0 and 255
-     - +1.6 mV at code 0 and +10.6 mV at code 255 at tt; the difference is mostly gain, which the
+     - +1.9 mV at code 0 and +11.4 mV at code 255 at tt; the difference is mostly gain, which the
        endpoint correction takes out
    * - 15
      - the logic takes about 5 uW of the 16 uW unless the code registers' clock is gated
      - medium
      - the code registers sit behind the kit's clock gate and load once a line
      - power at tt, analog from ngspice and logic from OpenSTA with the bench's activity
-     - 9.80 uW per column, of which 3.80 uW is logic
+     - 9.79 uW per column, of which 3.80 uW is logic
    * - 16
      - an absolute window around the plan's nominal lets a corner sit up to 60 mV from typical
      - medium
      - the threshold row is a goal on the distance from the typical corner's mid-code level
      - thresh at every process corner at nominal supply, and 20 mismatch samples at tt
-     - 19.8 mV from typical (slow_cold process), sigma 2.0 mV
+     - 12.9 mV from typical (ss process), sigma 2.05 mV
    * - S1
      - after code 255, grounding B drags T 2 V low; a 50 kOhm TR does not recover in a 128 ns kb
        pulse, the floating B is lifted above B0 and the next line is off by hundreds of millivolts
      - high
-     - kb lasts from 292 to 302 and kc starts at 303; TR is about 35 kOhm; the conversion benches run
-       a history line of codes 255 and 0 before the judged line (doc/notes/clamp_reset.rst)
+     - kb lasts from 292 to 302 and kc starts at 303; TR is 1.2 um by 2 um; the conversion benches
+       run a history line of codes 255 and 0 before the judged line (note Clamp reset after a high
+       code)
      - the project's row line_history: code 0 after a line of 255 against code 0 after a line of 0,
        at most 2 mV, in conv_linear at every corner
-     - see the results table of the README
+     - 0.263 mV at tt, 0.253 mV at slow_cold, 0.270 mV at fast_hot
    * - S2
      - the linearity row can pass on schematics because no extracted core is planned
      - high

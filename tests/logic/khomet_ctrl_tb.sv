@@ -30,7 +30,7 @@ module khomet_ctrl_tb;
   localparam int B_KP1 = 8, B_KB = 9, B_KC = 10, B_KR = 11, B_KG = 12, B_KP2 = 13, B_KD = 14;
   localparam int B_LS = 15;
   localparam int NOBS = 16;
-  // State while rst_n is low, as the specification lists it (kr and kd high, all else low).
+  // reset state, kr and kd high
   localparam logic [NOBS-1:0] RESET_STATE = (1 << B_KR) | (1 << B_KD);
 
   logic        clk = 1'b0;

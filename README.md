@@ -15,13 +15,37 @@ staircase ──► TM1 gate (inverting NMOS metering, CM:CO = 12:4 units of 0.5
 controller: line counter, code registers, hold comparators, phase decoder ──► level shifters
 ```
 
-The design, its timing and the reasons for each choice are in doc/. The review of the plan and
-its cases are in doc/design_review.rst, the design failures met on the way in doc/notes/, and
-the attempts at the gamma rows in doc/gamma_attempts.rst.
+The documents are in doc/: Khomet design (blocks, ports, timing and staircase), Design review
+(the review of the plan, its cases and what each run measured), Gamma conversion attempts, and
+one note for each design failure met on the way (doc/notes/).
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/khomet.toml` at commit 07d4e3b, on the schematic
+with junction areas and estimated wire loads; nothing is extracted yet. Limits are the
+specification's, except line_history, which is the project's own row. Rows not met are on
+signoff/pending with their reasons.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| gamma_conversion | at most 12.5 mV | 116.2 mV | 98.5 mV | 143.2 mV | missed, pending (attempt 1) |
+| gamma_conversion_typical | at most 6.25 mV at tt | 116.2 mV | | | missed, pending (attempt 1) |
+| swing | at least 1.6 V | 1.671 V | 1.639 V | 1.693 V | met |
+| linearity | at most 12.5 mV, extracted core | 4.2 mV | 12.3 mV | 11.1 mV | met on the schematic; the extracted core is pending |
+| hold_level | at most 3 mV at fast_hot | | | 0.115 mV | met |
+| hold_line | at most 3 mV at fast_hot | | | 0.023 mV | met |
+| threshold compensation goal | at most 30 mV from typical | 1.921 V | 1.933 V | 1.912 V | met, 12.9 mV (mid-code level at 3.3 V, 27 C, each process) |
+| threshold_mismatch | sigma at most 8 mV | 2.05 mV | | | met, 20 samples |
+| power | at most 16 uW per column | 9.79 uW | | | met (3.80 uW of it logic, from OpenSTA) |
+| model_agreement | at most 3 mV | | | | pending, no error model yet |
+| logic_bench | 0 failures | 0 | | | met |
+| logic_reset | 0 unknowns | 0 | | | met |
+| flow rows | no violation, no negative slack | | | | pending, no flow yet |
+| line_history | at most 2 mV | 0.26 mV | 0.25 mV | 0.27 mV | met |
+
+The linear transfer at the typical corner, from the same bench alone
+(`signoff sim signoff/khomet.toml conv_linear --corner tt`), gives an endpoint INL of 4.245 mV (code 219) and a
+swing of 1.773 V, the same as in the whole run.
 
 ## Set-up
 
