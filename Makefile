@@ -24,6 +24,7 @@ GATESIM_DIR := $(BUILD_DIR)/gatesim
 STIMULI   := $(wildcard benches/stimuli/*)
 
 BENCHES := conv_gamma conv_linear hold thresh power ls_flip tgate_ron
+VENV := $(BUILD_DIR)/venv
 
 .PHONY: all build stimuli cosim synth main logic gatesim test signoff $(BENCHES) clean
 
@@ -98,8 +99,13 @@ gatesim: $(SYNTH_NET)
 	@grep -q "^TB_RESULT failures=0 " $(GATESIM_DIR)/logic_run.log
 	@grep -q "^RESET_RESULT unknowns=0 " $(GATESIM_DIR)/reset_run.log
 
-test:
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
+# Python packages of the tests and scripts, in a project venv
+$(VENV)/bin/python: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install -q -r requirements.txt
+
+test: $(VENV)/bin/python
+	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 # whole sign-off; only a last line of SIGNOFF PASS is signed off
 signoff: build

@@ -54,6 +54,13 @@ module khomet_ctrl (
     return (c == 9'd0) ? LINE_LAST : c - 9'd1;
   endfunction
 
+  // set at on, cleared at off, held otherwise
+  function automatic logic phase_next(logic q, count_t c, count_t on, count_t off);
+    if (c == on) return 1'b1;
+    if (c == off) return 1'b0;
+    return q;
+  endfunction
+
   // clock c inside [on, off) around the line
   function automatic logic in_window(count_t c, count_t on, count_t off);
     if (on <= off) return (c >= on) && (c < off);
@@ -105,53 +112,33 @@ module khomet_ctrl (
     // hold switch
     always_ff @(negedge clk or negedge rst_n) begin
       if (!rst_n) kh[i] <= KH_RESET;
-      else if (count == {1'b0, code_q[i]}) kh[i] <= 1'b1;
-      else if (count == KH_OFF) kh[i] <= 1'b0;
+      else kh[i] <= phase_next(kh[i], count, {1'b0, code_q[i]}, KH_OFF);
     end
   end
 
   // rising-edge phases
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) kc <= KC_RESET;
-    else if (count_next == KC_ON) kc <= 1'b1;
-    else if (count_next == KC_OFF) kc <= 1'b0;
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) kg <= KG_RESET;
-    else if (count_next == KG_ON) kg <= 1'b1;
-    else if (count_next == KG_OFF) kg <= 1'b0;
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) kd <= KD_RESET;
-    else if (count_next == KD_ON) kd <= 1'b1;
-    else if (count_next == KD_OFF) kd <= 1'b0;
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) kp1 <= KP1_RESET;
-    else if (count_next == KP1_ON) kp1 <= 1'b1;
-    else if (count_next == KP1_OFF) kp1 <= 1'b0;
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) kb <= KB_RESET;
-    else if (count_next == KB_ON) kb <= 1'b1;
-    else if (count_next == KB_OFF) kb <= 1'b0;
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) line_start <= LS_RESET;
-    else if (count_next == LS_ON) line_start <= 1'b1;
-    else if (count_next == LS_OFF) line_start <= 1'b0;
+    if (!rst_n) begin
+      kc <= KC_RESET;
+      kg <= KG_RESET;
+      kd <= KD_RESET;
+      kp1 <= KP1_RESET;
+      kb <= KB_RESET;
+      line_start <= LS_RESET;
+    end else begin
+      kc <= phase_next(kc, count_next, KC_ON, KC_OFF);
+      kg <= phase_next(kg, count_next, KG_ON, KG_OFF);
+      kd <= phase_next(kd, count_next, KD_ON, KD_OFF);
+      kp1 <= phase_next(kp1, count_next, KP1_ON, KP1_OFF);
+      kb <= phase_next(kb, count_next, KB_ON, KB_OFF);
+      line_start <= phase_next(line_start, count_next, LS_ON, LS_OFF);
+    end
   end
 
   // falling-edge phase
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) kp2 <= KP2_RESET;
-    else if (count == KP2_ON) kp2 <= 1'b1;
-    else if (count == KP2_OFF) kp2 <= 1'b0;
+    else kp2 <= phase_next(kp2, count, KP2_ON, KP2_OFF);
   end
 
   // kr rises on a rising edge and falls on a falling edge, so it is the AND of two flip-flops.
@@ -161,14 +148,12 @@ module khomet_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) kr_set <= KR_SET_RESET;
-    else if (count_next == KR_ON) kr_set <= 1'b1;
-    else if (count_next == next_clock(KR_OFF)) kr_set <= 1'b0;
+    else kr_set <= phase_next(kr_set, count_next, KR_ON, next_clock(KR_OFF));
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) kr_cut <= KR_CUT_RESET;
-    else if (count == KR_OFF) kr_cut <= 1'b1;
-    else if (count == next_clock(KR_OFF)) kr_cut <= 1'b0;
+    else kr_cut <= phase_next(kr_cut, count, KR_OFF, next_clock(KR_OFF));
   end
 
   assign kr = kr_set & ~kr_cut;

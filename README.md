@@ -8,11 +8,16 @@ hand-written SPICE on the kit's sg13_hv devices and cap_cmim, and the controller
 SystemVerilog on sg13g2_stdcell, cosimulated in ngspice through d_cosim and Verilator.
 
 ```
-staircase ──► TM1 gate (inverting NMOS metering, CM:CO = 12:4 units of 0.5 pF)
-                 T ── CO ── B ◄── TMR clamp from vb (diode-connected PMOS, threshold reference)
-                 │               └──► TM2 gate (noninverting PMOS metering) ── X ── TG ──► line
-  vs ─ TR ─► T   S ── CM         vdd ─ TP2 ─► X            X ─ TM2 ─ TD ─► vss   2 kOhm, 10 pF
-controller: line counter, code registers, hold comparators, phase decoder ──► level shifters
+                 ramp
+                  │
+  vs ─ TR ──► T ─ TM1 ─ S ─ CM (6 pF) ─ vss        vdd ─ TH ─► S ─ TP1 ─► vss
+              │
+              CO (2 pF)
+              │
+  vb ─ TMR ─ TBH ─ TBR ─► B ─► TM2 gate     vdd ─ TP2 ─► X ─ TM2 ─ TD ─► vss
+                          B ─ TB ─► vss                   X ─ TG ──► line (2 kOhm, 10 pF)
+
+  controller: line counter, code registers, hold comparators, phases ─► level shifters ─► switches
 ```
 
 The documents are in doc/: Khomet design (blocks, ports, timing and staircase), Design review
@@ -44,24 +49,25 @@ signoff/pending with their reasons.
 | line_history | at most 2 mV | 0.26 mV | 0.25 mV | 0.27 mV | met |
 
 The linear transfer at the typical corner, from the same bench alone
-(`signoff sim signoff/khomet.toml conv_linear --corner tt`), gives an endpoint INL of 4.245 mV (code 219) and a
-swing of 1.773 V, the same as in the whole run.
+(`signoff sim signoff/khomet.toml conv_linear --corner tt`), gives an endpoint INL of 4.245 mV
+(code 219) and a swing of 1.773 V, the same as in the whole run.
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this kind. The first runs the main job,
 one eight-column conversion at the typical corner, which prints the eight line levels against
-their codes (``code_N_line_v``) and their errors after endpoint correction. The second passes
-the tests.
+their codes (`code_N_line_v`), the worst error after endpoint correction and the swing. The
+second passes the tests.
 
 ```
 make main
 make test
 ```
 
-Both need the tools of the machine image (ngspice, Verilator, Icarus, Yosys, OpenSTA), the IHP
-SG13G2 kit under `$PDK_ROOT`, and Python with the packages in requirements.txt. `.ci/run`
-installs what it can, checks for the rest, and runs the whole sign-off.
+Both need the tools of the machine image (ngspice, Verilator, Icarus, Yosys, OpenSTA and
+signoff) and the IHP SG13G2 kit under `$PDK_ROOT`. `make test` puts the Python packages of
+requirements.txt into a venv under build/. `.ci/run` installs the system packages, checks for
+the tools, builds, tests and runs the whole sign-off.
 
 One bench at one corner runs with `make BENCH CORNER=NAME`, for example `make hold
 CORNER=fast_hot`. Benches: conv_gamma, conv_linear, hold, thresh, power, ls_flip, tgate_ron;
