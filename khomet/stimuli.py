@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import itertools
 from pathlib import Path
 
 from . import timing
@@ -73,8 +74,9 @@ def staircase_points(stimulus):
 
 def clock_points(stimulus):
     timeline = timing.Timeline(stimulus.pauses)
-    edges = [timing.FIRST_EDGE_NS + n * timing.CLOCK_NS for n in range(64) if timing.FIRST_EDGE_NS + n * timing.CLOCK_NS < timeline.edge(timing.FIRST_CLOCK - timing.LINE_CLOCKS)]
-    edges += timeline.edges(*stimulus.end)
+    after_reset = timeline.edges(*stimulus.end)
+    edges = list(itertools.takewhile(lambda edge: edge < after_reset[0], itertools.count(timing.FIRST_EDGE_NS, timing.CLOCK_NS)))
+    edges += after_reset
     changes = [change for edge in edges for change in ((edge, "{vddl}"), (edge + timing.CLOCK_NS / 2, 0))]
     points, level = [(0.0, 0)], 0
     for time, value in changes:

@@ -1,4 +1,4 @@
-"""Line timing of the controller, as the benches and the model see it."""
+"""Line timing of the controller, as the benches drive it."""
 
 import dataclasses
 
@@ -42,7 +42,3 @@ class Timeline:
         """Every rising edge from the first after reset up to the start of (end_line, end_clock)."""
         first = FIRST_CLOCK - LINE_CLOCKS
         return [self.edge(index) for index in range(first, self._index(end_line, end_clock) + 1)]
-
-
-def clock_start(line, clock):
-    return Timeline().clock_start(line, clock)

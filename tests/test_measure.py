@@ -170,3 +170,22 @@ def test_history_needs_a_repeated_code(tmp_path):
     assert levels.main(["conv_gamma", str(write(tmp_path, conversion_log([1.0 + 0.01 * c for c in range(8)])))]) == 0
     with pytest.raises(measure.MeasureError):
         levels.history(stimuli.STIMULI["conv_gamma"], write(tmp_path, conversion_log([1.0] * 8)))
+
+
+def rises(points):
+    return [time for (time, before), (_, after) in zip(points, points[1:]) if before == 0 and after == "{vddl}"]
+
+
+def test_clock_rises_through_reset_and_after():
+    stimulus = stimuli.STIMULI["conv_gamma"]
+    edges = rises(stimuli.clock_points(stimulus))
+    assert edges[:3] == [32.0, 96.0, 160.0]
+    assert timing.Timeline().clock_start(0, 0) in edges
+    assert all(later - earlier == pytest.approx(64.0) for earlier, later in zip(edges, edges[1:]))
+
+
+def test_clock_stops_for_a_pause():
+    stimulus = stimuli.STIMULI["hold"]
+    edges = rises(stimuli.clock_points(stimulus))
+    gaps = [later - earlier for earlier, later in zip(edges, edges[1:]) if later - earlier > 64.0 + 1e-6]
+    assert gaps == pytest.approx([64.0 + 22000.0, 64.0 + 18000.0])
