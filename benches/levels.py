@@ -9,10 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from khomet import measure, stimuli  # noqa: E402
 
 
-def conversion(stimulus, levels_path, columns):
+COLUMNS = 8
+
+
+def read_levels(path):
+    return measure.read_values(path, [f"level{column}" for column in range(COLUMNS)])
+
+
+def conversion(stimulus, levels):
     """Line levels by code and their endpoint errors, taking the first column of a repeated code."""
-    codes = stimulus.codes[-1][:columns]
-    levels = measure.read_values(levels_path, [f"level{column}" for column in range(columns)])
+    codes = stimulus.codes[-1]
     first = {}
     for code, level in zip(codes, levels):
         first.setdefault(code, level)
@@ -23,10 +29,9 @@ def conversion(stimulus, levels_path, columns):
     return points, errors
 
 
-def history(stimulus, levels_path):
+def history(stimulus, levels):
     """Spread of the levels of columns that convert the same code after different codes."""
     history, codes = stimulus.codes
-    levels = measure.read_values(levels_path, [f"level{column}" for column in range(len(codes))])
     by_code = {}
     for before, code, level in zip(history, codes, levels):
         by_code.setdefault(code, {})[before] = level
@@ -38,7 +43,8 @@ def history(stimulus, levels_path):
 
 def figures(path, bench):
     stimulus = stimuli.STIMULI[bench]
-    points, errors = conversion(stimulus, path, 8)
+    levels = read_levels(path)
+    points, errors = conversion(stimulus, levels)
     held_from, held_to = measure.read_values(path, ["b_held_from", "b_held_to"])
     rows = []
     for (code, level), error in zip(points, errors):
@@ -50,7 +56,7 @@ def figures(path, bench):
         rows.append(("early_codes_error_mv", f"{max(early) * 1e3:.3f}"))
     rows.append(("b_held_drift_mv", f"{(held_to - held_from) * 1e3:.3f}"))
     if bench == "conv_linear":
-        rows.append(("history_mv", f"{history(stimulus, path) * 1e3:.3f}"))
+        rows.append(("history_mv", f"{history(stimulus, levels) * 1e3:.3f}"))
     return rows
 
 

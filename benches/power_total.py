@@ -17,10 +17,7 @@ def logic_uw():
     done = subprocess.run([sys.executable, "scripts/logic_power.py"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise measure.MeasureError(f"logic power failed: {(done.stdout + done.stderr).strip()[-400:]}")
-    report = ROOT / "build" / "power" / "logic_uw.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(done.stdout)
-    return measure.read_values(report, ["logic_uw"])[0]
+    return measure.parse_values(done.stdout, ["logic_uw"], "logic power")[0]
 
 
 def figures(path):

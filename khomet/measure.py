@@ -13,26 +13,31 @@ class MeasureError(Exception):
     pass
 
 
-def read_values(path, names):
-    """The named `name = number` rows of a file; every name must be there once, as a finite number."""
+def parse_values(text, names, source="text"):
+    """The named `name = number` rows of a text; every name must be there once, as a finite number."""
     found = {}
-    with open(path) as handle:
-        for line in handle:
-            match = _ROW.match(line)
-            if match and match[1] in names:
-                if match[1] in found:
-                    raise MeasureError(f"{path}: {match[1]} given twice")
-                try:
-                    value = float(match[2])
-                except ValueError:
-                    raise MeasureError(f"{path}: {match[1]} is not a number: {match[2]!r}") from None
-                if not math.isfinite(value):
-                    raise MeasureError(f"{path}: {match[1]} is {value}")
-                found[match[1]] = value
+    for line in text.splitlines():
+        match = _ROW.match(line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise MeasureError(f"{source}: {match[1]} given twice")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{source}: {match[1]} is not a number: {match[2]!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{source}: {match[1]} is {value}")
+            found[match[1]] = value
     missing = [name for name in names if name not in found]
     if missing:
-        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+        raise MeasureError(f"{source}: no value for {', '.join(missing)}")
     return [found[name] for name in names]
+
+
+def read_values(path, names):
+    """The named `name = number` rows of a file, as parse_values reads them."""
+    with open(path) as handle:
+        return parse_values(handle.read(), names, path)
 
 
 def endpoint_errors(stair_levels, line_levels):

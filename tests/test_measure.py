@@ -163,13 +163,13 @@ def test_history_spread_in_both_orders(tmp_path, after_high, after_low):
     line = [1.0 + 0.007 * code for code in codes]
     line[0], line[1] = after_high, after_low
     assert history[0] != history[1] and codes[0] == codes[1]
-    assert levels.history(stimulus, write(tmp_path, conversion_log(line))) == pytest.approx(0.0006)
+    assert levels.history(stimulus, levels.read_levels(write(tmp_path, conversion_log(line)))) == pytest.approx(0.0006)
 
 
 def test_history_needs_a_repeated_code(tmp_path):
     assert levels.main(["conv_gamma", str(write(tmp_path, conversion_log([1.0 + 0.01 * c for c in range(8)])))]) == 0
     with pytest.raises(measure.MeasureError):
-        levels.history(stimuli.STIMULI["conv_gamma"], write(tmp_path, conversion_log([1.0] * 8)))
+        levels.history(stimuli.STIMULI["conv_gamma"], levels.read_levels(write(tmp_path, conversion_log([1.0] * 8))))
 
 
 def rises(points):
