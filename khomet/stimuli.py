@@ -16,7 +16,9 @@ LINEAR_CODES = [0, 0, 7, 36, 73, 146, 219, 255]
 
 @dataclasses.dataclass(frozen=True)
 class Staircase:
-    r0: float = 0.95
+    """A staircase of one law; the pedestal is its value at 27 C and follows absolute temperature."""
+
+    r0: float = 0.80
     pedestal: float = 0.06
     first_step: float = 0.03
     span: float = 0.78
@@ -26,11 +28,13 @@ class Staircase:
         return self.r0 + self.first_step + self.span * (code / (timing.RAMP_STEPS - 1)) ** self.gamma
 
     def level(self, clock):
+        """The staircase less its pedestal."""
         if clock < timing.RAMP_STEPS:
             return self.step(clock)
-        if clock < timing.LINE_CLOCKS - 1:
-            return self.r0 + self.pedestal
         return self.r0
+
+    def pedestal_on(self, clock):
+        return 1 if timing.RAMP_STEPS <= clock < timing.LINE_CLOCKS - 1 else 0
 
 
 GAMMA = Staircase(gamma=2.2)
@@ -63,13 +67,14 @@ def spice_pwl(name, plus, minus, points, per_line=6):
     return "\n".join([f"{name} {plus} {minus} PWL("] + [f"+ {row}" for row in rows] + ["+ )"]) + "\n"
 
 
-def staircase_points(stimulus):
+def staircase_points(stimulus, value):
+    """Corners of value(clock) over the bench's lines; the bench starts in the blanking of line -1."""
     line_end, clock_end = stimulus.end
     timeline = timing.Timeline(stimulus.pauses)
-    changes = [(timeline.clock_start(line, clock), round(stimulus.stair.level(clock), 6))
+    changes = [(timeline.clock_start(line, clock), round(value(clock), 6))
                for line in range(-1, line_end + 1) for clock in range(timing.LINE_CLOCKS)
                if (line, clock) <= (line_end, clock_end)]
-    return pwl_points(changes, round(stimulus.stair.r0 + stimulus.stair.pedestal, 6), STAIR_EDGE_NS)
+    return pwl_points(changes, round(value(timing.LINE_CLOCKS - 2), 6), STAIR_EDGE_NS)
 
 
 def clock_points(stimulus):
@@ -105,7 +110,11 @@ def include_text(name, stimulus):
     text += [f".param {mark}={time * 1e-9:.9e}" for mark, time in marks.items()]
     text.append(spice_pwl("vclk", "clk_src", "0", clock_points(stimulus)))
     text.append(f"vrst rst_src 0 PWL(0 0 {timing.RESET_RELEASE_NS}n 0 {timing.RESET_RELEASE_NS + 1}n {{vddl}})")
-    text.append(spice_pwl("vstair", "stair_src", "0", staircase_points(stimulus)))
+    text.append(spice_pwl("vstair_base", "stair_base", "0", staircase_points(stimulus, stimulus.stair.level)))
+    text.append(spice_pwl("vpedestal", "pedestal_on", "0", staircase_points(stimulus, stimulus.stair.pedestal_on)))
+    text.append("* pedestal proportional to absolute temperature; vstair meters the staircase current")
+    text.append(f"bstair stair_raw 0 v=v(stair_base)+{stimulus.stair.pedestal}*(temper+273.15)/300.15*v(pedestal_on)")
+    text.append("vstair stair_src stair_raw 0")
     return "\n".join(text) + "\n"
 
 

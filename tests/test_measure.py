@@ -81,8 +81,28 @@ def test_staircase_levels():
     assert stair.level(0) == pytest.approx(1.03)
     assert stair.level(255) == pytest.approx(1.83)
     assert stair.level(128) == pytest.approx(1.03 + 0.8 * (128 / 255) ** 2.2)
-    assert stair.level(256) == pytest.approx(1.05)
+    assert stair.level(256) == pytest.approx(1.0)
     assert stair.level(311) == pytest.approx(1.0)
+    assert [stair.pedestal_on(clock) for clock in (0, 255, 256, 310, 311)] == [0, 0, 1, 1, 0]
+
+
+def test_pedestal_window_rises_with_the_return_and_falls_before_the_ramp():
+    stimulus = stimuli.STIMULI["conv_linear"]
+    timeline = timing.Timeline(stimulus.pauses)
+    base = stimuli.staircase_points(stimulus, stimulus.stair.level)
+    window = stimuli.staircase_points(stimulus, stimulus.stair.pedestal_on)
+    assert window[0] == (0.0, 1)
+    rise = timeline.clock_start(0, 256)
+    fall = timeline.clock_start(0, 311)
+    assert (rise, 0) in window and (rise + stimuli.STAIR_EDGE_NS, 1) in window
+    assert (fall, 1) in window and (fall + stimuli.STAIR_EDGE_NS, 0) in window
+    assert (rise + stimuli.STAIR_EDGE_NS, stimulus.stair.r0) in base
+
+
+def test_pedestal_source_scales_with_absolute_temperature():
+    text = stimuli.include_text("conv_linear", stimuli.STIMULI["conv_linear"])
+    line = next(row for row in text.splitlines() if row.startswith("bstair "))
+    assert f"{stimuli.LINEAR.pedestal}*(temper+273.15)/300.15*v(pedestal_on)" in line
 
 
 def test_timeline_counts_from_the_first_edge_after_reset():
