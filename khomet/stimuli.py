@@ -8,6 +8,7 @@ from pathlib import Path
 from . import timing
 
 STAIR_EDGE_NS = 2.0
+PEDESTAL_OHM = 1000.0
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
@@ -112,8 +113,11 @@ def include_text(name, stimulus):
     text.append(f"vrst rst_src 0 PWL(0 0 {timing.RESET_RELEASE_NS}n 0 {timing.RESET_RELEASE_NS + 1}n {{vddl}})")
     text.append(spice_pwl("vstair_base", "stair_base", "0", staircase_points(stimulus, stimulus.stair.level)))
     text.append(spice_pwl("vpedestal", "pedestal_on", "0", staircase_points(stimulus, stimulus.stair.pedestal_on)))
-    text.append("* pedestal proportional to absolute temperature; vstair meters the staircase current")
-    text.append(f"bstair stair_raw 0 v=v(stair_base)+{stimulus.stair.pedestal}*(temper+273.15)/300.15*v(pedestal_on)")
+    text.append("* pedestal proportional to absolute temperature through a resistor's tc1 about 27 C")
+    text.append("* a behavioural source here would hide the staircase's breakpoints and triple the run time")
+    text.append(f"gpedestal 0 pedestal pedestal_on 0 {stimulus.stair.pedestal / PEDESTAL_OHM:.9g}")
+    text.append(f"rpedestal pedestal 0 {PEDESTAL_OHM:g} tc1={1 / (27 + 273.15):.7g}")
+    text.append("epedestal stair_raw stair_base pedestal 0 1")
     text.append("vstair stair_src stair_raw 0")
     return "\n".join(text) + "\n"
 

@@ -101,8 +101,12 @@ def test_pedestal_window_rises_with_the_return_and_falls_before_the_ramp():
 
 def test_pedestal_source_scales_with_absolute_temperature():
     text = stimuli.include_text("conv_linear", stimuli.STIMULI["conv_linear"])
-    line = next(row for row in text.splitlines() if row.startswith("bstair "))
-    assert f"{stimuli.LINEAR.pedestal}*(temper+273.15)/300.15*v(pedestal_on)" in line
+    rows = {row.split()[0]: row.split() for row in text.splitlines() if row.startswith(("gpedestal", "rpedestal", "epedestal"))}
+    assert rows["gpedestal"][1:5] == ["0", "pedestal", "pedestal_on", "0"]
+    assert float(rows["gpedestal"][5]) * float(rows["rpedestal"][3]) == pytest.approx(stimuli.LINEAR.pedestal)
+    tc1 = float(rows["rpedestal"][4].split("=")[1])
+    assert 1 + tc1 * (85 - 27) == pytest.approx((85 + 273.15) / (27 + 273.15), rel=1e-6)
+    assert rows["epedestal"][1:] == ["stair_raw", "stair_base", "pedestal", "0", "1"]
 
 
 def test_timeline_counts_from_the_first_edge_after_reset():
