@@ -8,7 +8,7 @@ from pathlib import Path
 from . import timing
 
 STAIR_EDGE_NS = 2.0
-PEDESTAL_OHM = 1000.0
+PEDESTAL_OHM = 100.0
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
@@ -39,7 +39,7 @@ class Staircase:
 
 
 GAMMA = Staircase(gamma=2.2)
-LINEAR = Staircase(gamma=1.0)
+LINEAR = Staircase(gamma=1.0, pedestal=0.048, span=0.74)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,14 +68,14 @@ def spice_pwl(name, plus, minus, points, per_line=6):
     return "\n".join([f"{name} {plus} {minus} PWL("] + [f"+ {row}" for row in rows] + ["+ )"]) + "\n"
 
 
-def staircase_points(stimulus, value):
+def staircase_points(stimulus, value, digits=6):
     """Corners of value(clock) over the bench's lines; the bench starts in the blanking of line -1."""
     line_end, clock_end = stimulus.end
     timeline = timing.Timeline(stimulus.pauses)
-    changes = [(timeline.clock_start(line, clock), round(value(clock), 6))
+    changes = [(timeline.clock_start(line, clock), round(value(clock), digits))
                for line in range(-1, line_end + 1) for clock in range(timing.LINE_CLOCKS)
                if (line, clock) <= (line_end, clock_end)]
-    return pwl_points(changes, round(value(timing.LINE_CLOCKS - 2), 6), STAIR_EDGE_NS)
+    return pwl_points(changes, round(value(timing.LINE_CLOCKS - 2), digits), STAIR_EDGE_NS)
 
 
 def clock_points(stimulus):
@@ -111,13 +111,13 @@ def include_text(name, stimulus):
     text += [f".param {mark}={time * 1e-9:.9e}" for mark, time in marks.items()]
     text.append(spice_pwl("vclk", "clk_src", "0", clock_points(stimulus)))
     text.append(f"vrst rst_src 0 PWL(0 0 {timing.RESET_RELEASE_NS}n 0 {timing.RESET_RELEASE_NS + 1}n {{vddl}})")
+    pedestal_amps = stimulus.stair.pedestal / PEDESTAL_OHM
     text.append(spice_pwl("vstair_base", "stair_base", "0", staircase_points(stimulus, stimulus.stair.level)))
-    text.append(spice_pwl("vpedestal", "pedestal_on", "0", staircase_points(stimulus, stimulus.stair.pedestal_on)))
-    text.append("* pedestal proportional to absolute temperature through a resistor's tc1 about 27 C")
-    text.append("* a behavioural source here would hide the staircase's breakpoints and triple the run time")
-    text.append(f"gpedestal 0 pedestal pedestal_on 0 {stimulus.stair.pedestal / PEDESTAL_OHM:.9g}")
-    text.append(f"rpedestal pedestal 0 {PEDESTAL_OHM:g} tc1={1 / (27 + 273.15):.7g}")
-    text.append("epedestal stair_raw stair_base pedestal 0 1")
+    text.append(spice_pwl("ipedestal", "stair_base", "stair_raw",
+                          staircase_points(stimulus, lambda clock: stimulus.stair.pedestal_on(clock) * pedestal_amps, 10)))
+    text.append("* pedestal proportional to absolute temperature, from a current into a resistor with tc1 about 27 C;")
+    text.append("* a controlled source here would triple the run time")
+    text.append(f"rpedestal stair_raw stair_base {PEDESTAL_OHM:g} tc1={1 / (27 + 273.15):.7g}")
     text.append("vstair stair_src stair_raw 0")
     return "\n".join(text) + "\n"
 

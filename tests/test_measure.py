@@ -101,12 +101,16 @@ def test_pedestal_window_rises_with_the_return_and_falls_before_the_ramp():
 
 def test_pedestal_source_scales_with_absolute_temperature():
     text = stimuli.include_text("conv_linear", stimuli.STIMULI["conv_linear"])
-    rows = {row.split()[0]: row.split() for row in text.splitlines() if row.startswith(("gpedestal", "rpedestal", "epedestal"))}
-    assert rows["gpedestal"][1:5] == ["0", "pedestal", "pedestal_on", "0"]
-    assert float(rows["gpedestal"][5]) * float(rows["rpedestal"][3]) == pytest.approx(stimuli.LINEAR.pedestal)
+    rows = {row.split()[0]: row.split() for row in text.splitlines() if row.startswith(("ipedestal", "rpedestal", "vstair "))}
+    assert rows["ipedestal"][1:3] == ["stair_base", "stair_raw"]
+    assert rows["rpedestal"][1:3] == ["stair_raw", "stair_base"]
+    window = stimuli.staircase_points(stimuli.STIMULI["conv_linear"], lambda clock: stimuli.LINEAR.pedestal_on(clock))
+    assert max(value for _, value in window) == 1
+    amps = float(text.split("ipedestal stair_base stair_raw PWL(")[1].split()[2])
+    assert amps * float(rows["rpedestal"][3]) == pytest.approx(stimuli.LINEAR.pedestal)
     tc1 = float(rows["rpedestal"][4].split("=")[1])
     assert 1 + tc1 * (85 - 27) == pytest.approx((85 + 273.15) / (27 + 273.15), rel=1e-6)
-    assert rows["epedestal"][1:] == ["stair_raw", "stair_base", "pedestal", "0", "1"]
+    assert rows["vstair"][1:] == ["stair_src", "stair_raw", "0"]
 
 
 def test_timeline_counts_from_the_first_edge_after_reset():
