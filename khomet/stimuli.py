@@ -17,10 +17,11 @@ LINEAR_CODES = [0, 0, 7, 36, 73, 146, 219, 255]
 
 @dataclasses.dataclass(frozen=True)
 class Staircase:
-    """A staircase of one law; the pedestal is its value at 27 C and follows absolute temperature."""
+    """A staircase of one law; the pedestal is its value at 27 C, and pedestal_tc its rise per kelvin over that."""
 
     r0: float = 0.80
     pedestal: float = 0.06
+    pedestal_tc: float = 1 / (27 + 273.15)
     first_step: float = 0.03
     span: float = 0.78
     gamma: float = 2.2
@@ -39,7 +40,7 @@ class Staircase:
 
 
 GAMMA = Staircase(gamma=2.2)
-LINEAR = Staircase(gamma=1.0, pedestal=0.048, span=0.74)
+LINEAR = Staircase(gamma=1.0, pedestal=0.049, pedestal_tc=4.76e-3, span=0.74)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -115,9 +116,9 @@ def include_text(name, stimulus):
     text.append(spice_pwl("vstair_base", "stair_base", "0", staircase_points(stimulus, stimulus.stair.level)))
     text.append(spice_pwl("ipedestal", "stair_base", "stair_raw",
                           staircase_points(stimulus, lambda clock: stimulus.stair.pedestal_on(clock) * pedestal_amps, 10)))
-    text.append("* pedestal proportional to absolute temperature, from a current into a resistor with tc1 about 27 C;")
+    text.append("* pedestal following temperature, from a current into a resistor with tc1 about 27 C;")
     text.append("* a controlled source here would triple the run time")
-    text.append(f"rpedestal stair_raw stair_base {PEDESTAL_OHM:g} tc1={1 / (27 + 273.15):.7g}")
+    text.append(f"rpedestal stair_raw stair_base {PEDESTAL_OHM:g} tc1={stimulus.stair.pedestal_tc:.7g}")
     text.append("vstair stair_src stair_raw 0")
     return "\n".join(text) + "\n"
 

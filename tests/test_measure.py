@@ -99,7 +99,7 @@ def test_pedestal_window_rises_with_the_return_and_falls_before_the_ramp():
     assert (rise + stimuli.STAIR_EDGE_NS, stimulus.stair.r0) in base
 
 
-def test_pedestal_source_scales_with_absolute_temperature():
+def test_pedestal_source_carries_its_amplitude_and_temperature_coefficient():
     text = stimuli.include_text("conv_linear", stimuli.STIMULI["conv_linear"])
     rows = {row.split()[0]: row.split() for row in text.splitlines() if row.startswith(("ipedestal", "rpedestal", "vstair "))}
     assert rows["ipedestal"][1:3] == ["stair_base", "stair_raw"]
@@ -108,9 +108,14 @@ def test_pedestal_source_scales_with_absolute_temperature():
     assert max(value for _, value in window) == 1
     amps = float(text.split("ipedestal stair_base stair_raw PWL(")[1].split()[2])
     assert amps * float(rows["rpedestal"][3]) == pytest.approx(stimuli.LINEAR.pedestal)
-    tc1 = float(rows["rpedestal"][4].split("=")[1])
-    assert 1 + tc1 * (85 - 27) == pytest.approx((85 + 273.15) / (27 + 273.15), rel=1e-6)
+    assert float(rows["rpedestal"][4].split("=")[1]) == pytest.approx(stimuli.LINEAR.pedestal_tc, rel=1e-6)
     assert rows["vstair"][1:] == ["stair_src", "stair_raw", "0"]
+
+
+def test_default_pedestal_is_proportional_to_absolute_temperature():
+    tc1 = stimuli.Staircase().pedestal_tc
+    assert 1 + tc1 * (85 - 27) == pytest.approx((85 + 273.15) / (27 + 273.15), rel=1e-9)
+    assert 1 + tc1 * (-20 - 27) == pytest.approx((-20 + 273.15) / (27 + 273.15), rel=1e-9)
 
 
 def test_timeline_counts_from_the_first_edge_after_reset():
