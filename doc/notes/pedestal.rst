@@ -25,9 +25,42 @@ The pedestal was swept at the typical corner, and 60 mV gave the flattest transf
 
 The best pedestal moves with temperature, because the lag is a multiple of n Ut. At 60 mV the
 same sweep gave -14.8 mV at code 32 at ss, 3.0 V and -20 C, and +19.5 mV at code 64 at ff,
-3.6 V and 85 C. In the whole circuit, with the 0.78 V span, the linear transfer is within
+3.6 V and 85 C. In the whole circuit, with the 0.78 V span, the linear transfer was within
 4.2 mV at tt, 12.3 mV at slow_cold and 11.1 mV at fast_hot (``signoff run`` at commit 07d4e3b).
-The spread is open and belongs to closing the corners.
+
+Temperature
+-----------
+
+The pedestal is a staircase input, so we let it follow temperature. The bench feeds it as a
+current into a 100 Ohm resistor whose tc1 sets the law, in series with the staircase source.
+A pedestal proportional to absolute temperature was tried first. After R0 was lowered to
+0.80 V (note TM1 headroom at the low supply), 48 mV at 27 C scaled that way gave 4.1 mV at tt
+and 6.6 mV at slow_cold, but 9.8 mV at fast_hot, where the first codes still sat high. The
+lag grows faster than absolute temperature, because I0 rises with it too, so the linear
+staircase now uses 49 mV at 27 C rising 0.233 mV/K (tc1 = 4.76e-3/K, 38 mV at -20 C and 63 mV
+at 85 C). The gamma staircase has its own pedestal and law.
+
+.. list-table::
+   :header-rows: 1
+
+   * - linear staircase (0.74 V span)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 48 mV, proportional to absolute temperature
+     - 4.1 mV
+     - 6.6 mV
+     - 9.8 mV
+   * - 49 mV, rising 0.233 mV/K
+     - 3.2 mV
+     - 7.4 mV
+     - 2.3 mV
+
+The first row is from copies of the run decks of commit 909443f with the staircase rewritten
+(tt and slow_cold) and ``signoff sim signoff/khomet.toml conv_linear --corner fast_hot`` at
+commit c246c19. The second row is ``signoff sim signoff/khomet.toml conv_linear`` at each corner
+at the commit that set the law. At slow_cold the largest error is now at the top codes (+7.4 mV
+at code 219), which the pedestal does not reach.
 
 Runs
 ----
