@@ -1,7 +1,7 @@
 * Line levels and diagnostics of an eight-column conversion
 
 .save v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6) v(line7)
-+ v(xdut.xcol0.b) v(xdut.xcol7.b) v(xdut.xcol0.s) v(margin)
++ v(xdut.xcol0.b) v(xdut.xcol7.b) v(xdut.xcol0.t) v(xdut.xcol7.t) v(xdut.xcol0.s) v(margin)
 .tran 10n {t_stop}
 
 * held line levels after the drive window
@@ -26,7 +26,18 @@ bmargin margin 0 v=v(xdut.xcol7.t)-v(xdut.xcol7.s)
 .meas tran b0_v find v(xdut.xcol0.b) at={t_s0}
 .meas tran t_minus_s_min_v min v(margin) from={t_ramp_from} to={t_ramp_to}
 
-* held B of code 0 over the rest of the ramp
-.meas tran b_held_from find v(xdut.xcol0.b) at={t_b_held_from}
-.meas tran b_held_to find v(xdut.xcol0.b) at={t_b_held_to}
+* held sample of code 0 over the rest of the ramp, T and B
+.meas tran sample_b_from find v(xdut.xcol0.b) at={t_b_held_from}
+.meas tran sample_t_from find v(xdut.xcol0.t) at={t_b_held_from}
+.meas tran sample_b_to find v(xdut.xcol0.b) at={t_b_held_to}
+.meas tran sample_t_to find v(xdut.xcol0.t) at={t_b_held_to}
 
+* restore steps of T and the floating B, codes 0 and 255
+.meas tran restore_t_from0 find v(xdut.xcol0.t) at={t_restore_from}
+.meas tran restore_b_from0 find v(xdut.xcol0.b) at={t_restore_from}
+.meas tran restore_t_to0 find v(xdut.xcol0.t) at={t_restore_to}
+.meas tran restore_b_to0 find v(xdut.xcol0.b) at={t_restore_to}
+.meas tran restore_t_from7 find v(xdut.xcol7.t) at={t_restore_from}
+.meas tran restore_b_from7 find v(xdut.xcol7.b) at={t_restore_from}
+.meas tran restore_t_to7 find v(xdut.xcol7.t) at={t_restore_to}
+.meas tran restore_b_to7 find v(xdut.xcol7.b) at={t_restore_to}

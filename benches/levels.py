@@ -45,7 +45,8 @@ def figures(path, bench):
     stimulus = stimuli.STIMULI[bench]
     levels = read_levels(path)
     points, errors = conversion(stimulus, levels)
-    held_from, held_to = measure.read_values(path, ["b_held_from", "b_held_to"])
+    alpha = measure.read_alpha(path, 7)
+    b_from, t_from, b_to, t_to = measure.read_values(path, ["sample_b_from", "sample_t_from", "sample_b_to", "sample_t_to"])
     rows = []
     for (code, level), error in zip(points, errors):
         rows += [(f"code_{code}_line_v", f"{level:.6f}"), (f"code_{code}_error_mv", f"{error * 1e3:.3f}")]
@@ -54,7 +55,10 @@ def figures(path, bench):
     early = [abs(error) for (code, _), error in zip(points, errors) if 0 < code < 8]
     if early:
         rows.append(("early_codes_error_mv", f"{max(early) * 1e3:.3f}"))
-    rows.append(("b_held_drift_mv", f"{(held_to - held_from) * 1e3:.3f}"))
+    rows.append(("restore_alpha", f"{alpha:.5f}"))
+    # code 0's smaller step shows how C_B moves with the level of B
+    rows.append(("restore_alpha_code0", f"{measure.read_alpha(path, 0, least_step=0.1):.5f}"))
+    rows.append(("code0_charge_drift_mv", f"{measure.charge_drift(b_from, t_from, b_to, t_to, alpha) * 1e3:.4f}"))
     if bench == "conv_linear":
         rows.append(("history_mv", f"{history(stimulus, levels) * 1e3:.3f}"))
     return rows

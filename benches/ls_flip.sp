@@ -32,6 +32,7 @@ let half = v(mid)[0]
 let halfl = v(midl)[0]
 
 meas tran t_start when v(out)=$&half fall=1
+meas tran t_start_phase when v(phase)=$&half fall=1
 meas tran t_rise trig v(in) val=$&halfl rise=1 targ v(out) val=$&half rise=1
 meas tran t_fall trig v(in) val=$&halfl fall=1 targ v(out) val=$&half td=100n fall=1
 meas tran t_rise_phase trig v(in) val=$&halfl rise=1 targ v(phase) val=$&half rise=1
@@ -42,11 +43,19 @@ meas tran i_high avg i(vddkh) from=120n to=140n
 meas tran i_low avg i(vddkh) from=220n to=240n
 
 let start_ns = t_start * 1e9
+let start_phase_ns = t_start_phase * 1e9
 let rise_ns = t_rise * 1e9
 let fall_ns = t_fall * 1e9
 let rise_phase_ns = t_rise_phase * 1e9
 let fall_phase_ns = t_fall_phase * 1e9
 let idle_ua = max(-i_high, -i_low) * 1e6
-print start_ns rise_ns fall_ns out_high_v out_low_v idle_ua rise_phase_ns fall_phase_ns
+
+* slower of the two flips from the wrong state
+let flip_wrong_ns = start_ns
+if start_phase_ns > start_ns
+  let flip_wrong_ns = start_phase_ns
+end
+
+print start_ns start_phase_ns flip_wrong_ns rise_ns fall_ns out_high_v out_low_v idle_ua rise_phase_ns fall_phase_ns
 .endc
 .end

@@ -7,13 +7,11 @@ vcm xon 0 0.9
 vdiff lineon xon 10m
 xon xon lineon hi 0 vdd 0 tgate
 
-* hold: gate open, floating 10 pF lines at 2.6 V and at the code-0 level against x at 0.9 V,
-* leakage taken from their drift over 18 us
+* hold: gate open, x held near vb as TM2 holds it, the line held by a source whose current is
+* the leakage; a drift of a floating 10 pF line over 18 us is below the simulator's tolerance
 vxoff xoff 0 0.9
+vlineoff lineoff 0 0.9
 xoff xoff lineoff 0 hi vdd 0 tgate
-cloff lineoff 0 10p
-xlowoff xoff linelowoff 0 hi vdd 0 tgate
-cllowoff linelowoff 0 10p
 
 * gate edges, 1 ns, both at once
 vkg kg 0 pwl(0 {vdd} 100n {vdd} 101n 0)
@@ -33,7 +31,7 @@ xhigh xhigh linehigh kg kgb vdd 0 tgate
 rlinehigh linehigh caphigh 2k
 clinehigh caphigh 0 10p
 
-.ic v(lineoff)=2.6 v(linelowoff)=0.9 v(caplow)=0.9 v(linelow)=0.9 v(xlow)=0.9 v(caphigh)=2.5 v(linehigh)=2.5 v(xhigh)=2.5
+.ic v(caplow)=0.9 v(linelow)=0.9 v(xlow)=0.9 v(caphigh)=2.5 v(linehigh)=2.5 v(xhigh)=2.5
 
 .control
 set num_threads=1
@@ -49,6 +47,15 @@ meas dc ron_mid_ohm find ron at=2.0
 meas dc ron_high_ohm find ron at=$&near_top
 meas dc ron_max_ohm max ron
 
+* leakage into the held line, code-0 level and worst over the line range
+dc vlineoff 0.8 $&near_top 0.01
+let leak = abs(i(vlineoff))
+meas dc leak_low find leak at=0.9
+meas dc leak_max max leak
+let leak_low_pa = leak_low * 1e12
+let leak_max_pa = leak_max * 1e12
+print leak_low_pa leak_max_pa
+
 save v(caplow) v(caphigh)
 tran 10p 300n
 meas tran low_before find v(caplow) at=99n
@@ -58,15 +65,5 @@ meas tran high_after find v(caphigh) at=300n
 let inject_low_mv = (low_after - low_before) * 1000
 let inject_high_mv = (high_after - high_before) * 1000
 print inject_low_mv inject_high_mv
-
-save v(caplow) v(caphigh) v(lineoff) v(linelowoff)
-tran 100n 18.1u
-meas tran off_from find v(lineoff) at=0.1u
-meas tran off_to find v(lineoff) at=18.1u
-meas tran low_from find v(linelowoff) at=0.1u
-meas tran low_to find v(linelowoff) at=18.1u
-let leak_pa = abs(off_to - off_from) * 10e-12 / 18e-6 * 1e12
-let leak_low_pa = abs(low_to - low_from) * 10e-12 / 18e-6 * 1e12
-print leak_pa leak_low_pa
 .endc
 .end

@@ -13,6 +13,13 @@ xcol ramp vs vb line kh_in0 kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd 0 channel
 rline line load 2k
 cline load 0 10p
 
+* reset state, as in the eight-column benches
+.nodeset v(xphases.xls_kp1.a)={vdd} v(xphases.xls_kp1.b)=0 v(xphases.xls_kb.a)={vdd} v(xphases.xls_kb.b)=0
+.nodeset v(xphases.xls_kc.a)={vdd} v(xphases.xls_kc.b)=0 v(xphases.xls_kr.a)={vdd} v(xphases.xls_kr.b)=0
+.nodeset v(xphases.xls_kg.a)={vdd} v(xphases.xls_kg.b)=0 v(xphases.xls_kp2.a)={vdd} v(xphases.xls_kp2.b)=0
+.nodeset v(xphases.xls_kd.a)={vdd} v(xphases.xls_kd.b)=0 v(xcol.xls_kh.a)={vdd} v(xcol.xls_kh.b)=0
+.ic v(xcol.t)={vdd-0.2} v(xcol.s)={vdd} v(xcol.b)=0 v(xcol.x)=0 v(xcol.xout.d)=0 v(line)=0 v(load)=0
+
 .save v(line)
 .tran 10n {t_stop}
 .meas tran mid_code_v find v(line) at={t_level}

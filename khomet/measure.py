@@ -66,6 +66,36 @@ def worst_drift(starts, ends):
     return max(abs(end - start) for start, end in zip(starts, ends))
 
 
+def restore_alpha(t_before, b_before, t_after, b_after, least_step=0.5):
+    """Share of a step of T that reaches the floating B, CO / (CO + C_B), from the restore step.
+
+    A small step gives no useful share, so one under least_step volts fails.
+    """
+    step = t_after - t_before
+    if abs(step) < least_step:
+        raise MeasureError(f"the restore step of T is {step:.4f} V, less than {least_step} V")
+    alpha = (b_after - b_before) / step
+    if not 0.5 < alpha <= 1.0:
+        raise MeasureError(f"the restore step gives alpha = {alpha:.4f}, outside 0.5 to 1")
+    return alpha
+
+
+def read_alpha(path, column, least_step=0.5):
+    """restore_alpha from the readings restore_t_from, restore_b_from, restore_t_to and restore_b_to of a column."""
+    names = [f"restore_{node}_{edge}{column}" for edge in ("from", "to") for node in ("t", "b")]
+    return restore_alpha(*read_values(path, names), least_step)
+
+
+def line_charge(b, t, alpha):
+    """B's node charge CO (B - T) + C_B B over CO + C_B, which is what the restore puts on B less alpha vs."""
+    return b - alpha * t
+
+
+def charge_drift(b_from, t_from, b_to, t_to, alpha):
+    """Change of B's node charge between two readings, in the volts it moves B after the restore."""
+    return line_charge(b_to, t_to, alpha) - line_charge(b_from, t_from, alpha)
+
+
 def script(figures, description, argv=None, benches=()):
     """Command line of a bench script: prints figures(run log[, bench]) as `name = value` rows.
 

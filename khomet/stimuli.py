@@ -112,7 +112,8 @@ def include_text(name, stimulus):
 # marks: name -> (line, clock, ns after its start)
 _LEVELS = {"t_level": (1, 292, 40.0), "t_b_before": (1, 258, 60.0), "t_b_after": (1, 291, 40.0),
            "t_ramp_from": (1, 0, 0.0), "t_ramp_to": (1, 255, 30.0), "t_s0": (0, 311, 60.0),
-           "t_b_held_from": (1, 1, 0.0), "t_b_held_to": (1, 257, 0.0)}
+           "t_b_held_from": (1, 1, 0.0), "t_b_held_to": (1, 257, 0.0),
+           "t_restore_from": (1, 257, 40.0), "t_restore_to": (1, 258, 60.0)}
 _POWER = {"t_power_from": (1, 0, 0.0), "t_power_to": (2, 0, 0.0)}
 HOLD_PAUSES = ((0, 256, 22000.0), (0, 293, 18000.0))
 
@@ -123,7 +124,8 @@ STIMULI = {
     "thresh": Stimulus(LINEAR, ((128,) * 8, (128,) * 8), (1, 293), _LEVELS),
     "hold": Stimulus(LINEAR, ((0, 128, 255, 0, 128, 255, 0, 255),), (0, 294),
                      {"t_held_from": (0, 255, 60.0), "t_held_to": (0, 255, 22060.0),
-                      "t_line_from": (0, 291, 40.0), "t_line_to": (0, 291, 18040.0)}, HOLD_PAUSES),
+                      "t_line_from": (0, 291, 40.0), "t_line_to": (0, 291, 18040.0),
+                      "t_restore_from": (0, 257, 40.0), "t_restore_to": (0, 258, 60.0)}, HOLD_PAUSES),
 }
 
 

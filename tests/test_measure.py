@@ -1,5 +1,7 @@
 """Tests of the bench measurements and stimuli."""
 
+import re
+
 import pytest
 from conftest import load_script
 
@@ -53,6 +55,49 @@ def test_worst_drift_in_both_orders(pairs):
 
 def test_worst_drift_counts_a_fall():
     assert measure.worst_drift([1.0], [0.995]) == pytest.approx(0.005)
+
+
+# B's node charge
+
+CO, C_B, C_T = 2e-12, 40e-15, 30e-15
+ALPHA = CO / (CO + C_B)
+
+
+def floating_step(charge_into_b, charge_into_t):
+    """Movement of B and T, joined by CO and floating, for charges put into each."""
+    # nodal equations of the two floating nodes
+    a, b, c, d = C_B + CO, -CO, -CO, C_T + CO
+    det = a * d - b * c
+    return ((d * charge_into_b - b * charge_into_t) / det, (a * charge_into_t - c * charge_into_b) / det)
+
+
+def test_restore_alpha_known_answer():
+    assert measure.restore_alpha(1.4, 0.3, 3.1, 0.3 + ALPHA * 1.7) == pytest.approx(ALPHA, abs=1e-9)
+
+
+def test_restore_alpha_refuses_a_small_step_or_swapped_nodes():
+    with pytest.raises(measure.MeasureError):
+        measure.restore_alpha(3.05, 0.3, 3.1, 0.349)
+    with pytest.raises(measure.MeasureError):
+        measure.restore_alpha(0.3, 1.4, 0.3 + ALPHA * 1.7, 3.1)
+    with pytest.raises(measure.MeasureError):
+        measure.restore_alpha(1.4, 0.3, 3.1, 0.3 - ALPHA * 1.7)
+
+
+def test_charge_into_b_reads_its_full_line_movement():
+    # 2.04 fC into B moves the restored B, and so the line, by 1 mV
+    charge = 1e-3 * (CO + C_B)
+    moved_b, moved_t = floating_step(charge, 0.0)
+    assert measure.charge_drift(0.3, 1.4, 0.3 + moved_b, 1.4 + moved_t, ALPHA) == pytest.approx(1e-3, rel=1e-6)
+    assert measure.charge_drift(0.3 + moved_b, 1.4 + moved_t, 0.3, 1.4, ALPHA) == pytest.approx(-1e-3, rel=1e-6)
+    # T less B reads less than half of it here
+    assert abs(moved_t - moved_b) < 0.5e-3
+
+
+def test_charge_into_t_does_not_reach_the_line():
+    moved_b, moved_t = floating_step(0.0, 5e-15)
+    assert abs(moved_b) > 1e-3
+    assert measure.charge_drift(0.3, 1.4, 0.3 + moved_b, 1.4 + moved_t, ALPHA) == pytest.approx(0.0, abs=1e-9)
 
 
 # reading values
@@ -112,9 +157,17 @@ def test_pwl_holds_each_level_until_its_change():
 
 # bench scripts
 
-def conversion_log(levels_by_column, held=(0.2, 0.2)):
+def restore_rows(column, alpha=ALPHA):
+    return [f"restore_t_from{column} = 1.4", f"restore_b_from{column} = 0.3",
+            f"restore_t_to{column} = 3.1", f"restore_b_to{column} = {0.3 + alpha * 1.7!r}"]
+
+
+def conversion_log(levels_by_column, sample=((0.2, 2.9), (0.2, 2.9))):
     rows = [f"level{column} = {level!r}" for column, level in enumerate(levels_by_column)]
-    rows += [f"b_held_from = {held[0]}", f"b_held_to = {held[1]}"]
+    (b_from, t_from), (b_to, t_to) = sample
+    rows += [f"sample_b_from = {b_from!r}", f"sample_t_from = {t_from!r}", f"sample_b_to = {b_to!r}",
+             f"sample_t_to = {t_to!r}"]
+    rows += restore_rows(7) + restore_rows(0, alpha=0.99)
     return "\n".join(rows) + "\n"
 
 
@@ -123,11 +176,20 @@ def test_levels_on_a_straight_linear_transfer(tmp_path, capsys):
     codes = stimuli.STIMULI["conv_linear"].codes[-1]
     line = [0.9 + 2.25 * (stair.step(code) - stair.step(0)) for code in codes]
     line[codes.index(36)] += 0.004
-    assert levels.main(["conv_linear", str(write(tmp_path, conversion_log(line, (0.2, 0.2005))))]) == 0
+    # code 0's B and T fall together by 20 mV, and its node charge gains 0.5 mV of line
+    sample = ((0.2, 2.9), (0.2 - 0.02 + 0.0005, 2.9 - 0.02 / ALPHA))
+    assert levels.main(["conv_linear", str(write(tmp_path, conversion_log(line, sample)))]) == 0
     out = capsys.readouterr().out
     assert "inl_mv = 4.000" in out
     assert f"swing_v = {line[-1] - line[0]:.6f}" in out
-    assert "b_held_drift_mv = 0.500" in out
+    assert f"restore_alpha = {ALPHA:.5f}" in out
+    assert "restore_alpha_code0 = 0.99000" in out
+    assert "code0_charge_drift_mv = 0.5000" in out
+
+
+def test_levels_refuses_a_missing_restore_reading(tmp_path):
+    text = conversion_log([1.0 + 0.01 * c for c in range(8)]).replace("restore_b_to7", "restore_b_to6")
+    assert levels.main(["conv_gamma", str(write(tmp_path, text))]) == 1
 
 
 def test_levels_refuses_a_missing_column(tmp_path):
@@ -135,21 +197,36 @@ def test_levels_refuses_a_missing_column(tmp_path):
     assert levels.main(["conv_gamma", str(write(tmp_path, text))]) == 1
 
 
-def test_drift_picks_the_worst_column(tmp_path, capsys):
-    rows = []
+def hold_log(held_line_mv, line_mv):
+    """Hold readings where column c's node charge moves by held_line_mv[c] of line and B and T also move together."""
+    rows = restore_rows(7)
     for column in range(8):
-        rows += [f"held_from{column} = 1.0", f"held_to{column} = {1.0 + (0.002 if column == 5 else 0.0001)}",
-                 f"line_from{column} = 2.0", f"line_to{column} = {2.0 - (0.0012 if column == 2 else 0.0)}"]
-    assert drift.main([str(write(tmp_path, "\n".join(rows) + "\n"))]) == 0
+        moved_b, moved_t = floating_step(held_line_mv[column] * 1e-3 * (CO + C_B), 3e-15 * (column + 1))
+        rows += [f"held_b_from{column} = 0.3", f"held_t_from{column} = 2.0",
+                 f"held_b_to{column} = {0.3 + moved_b!r}", f"held_t_to{column} = {2.0 + moved_t!r}",
+                 f"line_from{column} = 2.0", f"line_to{column} = {2.0 + line_mv[column] * 1e-3!r}"]
+    return "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("worst", [1, 6])
+def test_drift_picks_the_worst_column(tmp_path, capsys, worst):
+    held = [0.1] * 8
+    held[worst] = -2.0
+    held[7 - worst] = 1.5
+    line = [0.0] * 8
+    line[worst] = 1.2
+    line[7 - worst] = -0.9
+    assert drift.main([str(write(tmp_path, hold_log(held, line)))]) == 0
     out = capsys.readouterr().out
     assert "held_drift_mv = 2.0000" in out
     assert "line_drift_mv = 1.2000" in out
+    assert f"restore_alpha = {ALPHA:.5f}" in out
 
 
 def test_drift_refuses_a_failed_reading(tmp_path):
-    rows = [f"held_from{c} = 1.0\nheld_to{c} = 1.0\nline_from{c} = 1.0\nline_to{c} = 1.0" for c in range(8)]
-    text = "\n".join(rows).replace("line_to4 = 1.0", "line_to4 = failed")
-    assert drift.main([str(write(tmp_path, text))]) == 1
+    text = hold_log([0.1] * 8, [0.0] * 8)
+    assert drift.main([str(write(tmp_path, re.sub(r"held_t_to4 = \S+", "held_t_to4 = failed", text)))]) == 1
+    assert drift.main([str(write(tmp_path, text.replace("restore_t_from7 = 1.4", "")))]) == 1
 
 
 def test_power_refuses_a_missing_analog_figure(tmp_path):
