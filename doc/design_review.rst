@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the requirements
 and the plan. Findings 1 to 16 are theirs, cases S1 to S3 come from a second reading of the plan,
-and each is given with the failing case, its severity, the fix or the reason for none, the run
+case R5 comes from the review of the revised plan after the first cut, and each is given with the failing case, its severity, the fix or the reason for none, the run
 that covers it and what that run measured on the first whole circuit. Unless a line says
 otherwise, the figures come from ``signoff run signoff/khomet.toml`` on the schematic with
 estimated wire loads, at commit 07d4e3b.
@@ -35,8 +35,12 @@ estimated wire loads, at commit 07d4e3b.
      - TM1's body tied to S forward-biases its drain junction in hold and empties the sample
      - high
      - TM1's body is the grounded substrate
-     - hold at fast_hot, and the planted fault tm1_body_to_s against the hold row
-     - held level moves 0.115 mV in 22 us; the fault is caught
+     - hold at fast_hot; the planted fault tm1_body_to_s against the linearity row
+     - held level moves 0.63 mV of line in 22 us (case R5). With the fault, T rises 0.38 V in the
+       pause at code 255, but B follows it and B's node charge moves about 1 mV of line, so the
+       hold row cannot see it; the fault removes TM1's body effect instead, T meets S at
+       slow_cold and the linear transfer bows by 228 mV (signoff sim on a patched copy, commit
+       6d8ebf2)
    * - 4
      - a PMOS clamp switch cannot pass B0, 0.1 to 0.4 V
      - high
@@ -48,10 +52,13 @@ estimated wire loads, at commit 07d4e3b.
      - the clamp only sources current, so B creeps back after T stops, longer for early codes
      - medium
      - TBH, a per-column switch in series with the clamp, opens with kh
-     - the plan's run with the ramp extended by 2 us is not built; conv_linear prints the movement
-       of B for code 0 from its hold to the end of the ramp (b_held_drift_mv)
-     - -18.3 mV at tt, -27.7 mV at slow_cold, -1.4 mV at fast_hot; this is T and B moving
-       together after the hold edge, which reaches the line only through 1 - alpha (about 1.5 %)
+     - conv_linear, the held sample of code 0 as B's node charge from clock 1 to clock 257, in
+       line millivolts (code0_charge_drift_mv), at most 1 mV; it stands in for the plan's run with
+       the ramp extended by 2 us, which is not built. The planted fault tbh_on_kh puts TBH on the
+       wrong phase, against the hold row
+     - -0.28 mV at tt, -0.45 mV at slow_cold, +0.11 mV at fast_hot (signoff sim conv_linear at
+       each corner, commit 6d8ebf2); over the same span B and T fall together by 12 mV at tt and
+       22 mV at slow_cold, which the restore cancels. With tbh_on_kh the hold row reads 40.8 mV
    * - 6
      - kh overlapping kp1 shorts vdd to ground through TH and TP1
      - high
@@ -65,18 +72,21 @@ estimated wire loads, at commit 07d4e3b.
      - kg off at 291, kb on at 292, kd on through blanking so X stays pinned
      - logic bench; hold, line drift across the kb edge; planted fault kb_early against the logic
        bench
-     - 0 failures; line drift 0.023 mV over 18 us at fast_hot; the fault is caught (36 failures
-       when it was first run by hand)
+     - 0 failures; line drift 0.023 mV over 18 us at fast_hot, 0.027 mV at commit 6d8ebf2; the
+       fault is caught (36 failures when it was first run by hand)
    * - 8
      - level shifters power up in any state, and a weak pull-down may not flip at vddl 1.08 V
        against vdd 3.6 V
      - high
      - 4 um pull-downs against 0.5 um by 2 um loads; reset values open TP1, TP2, TB and the line
        switch; the counter restarts at 291
-     - ls_flip at slow_cold and at the crossing ss, vdd 3.6 V, vddl 1.08 V; conversion benches start
-       from reset
-     - flips from the wrong state in 1.9 ns at slow_cold and 1.7 ns at the crossing, and still
-       flips at vddl 0.85 V (signoff sim ls_flip, both corners)
+     - the project's rows ls_flip_slow_cold and ls_flip_crossing (ss, vdd 3.6 V, vddl 1.08 V,
+       -20 C) hold the slower flip of the hold and phase shifters from the wrong state to the
+       hold path's 24 ns; the conversion benches start from reset, and their operating point
+       converges (note Operating point of the whole-circuit benches)
+     - 2.51 ns at slow_cold and 2.22 ns at the crossing, both the phase shifter's (the hold
+       shifter 1.88 and 1.69 ns), from signoff sim ls_flip at both, commit 6d8ebf2; the first
+       cut's run also flipped at vddl 0.85 V
    * - 9
      - the 30 mV step does not fit the blanking, so the first codes carry a decaying error
      - high
@@ -102,7 +112,8 @@ estimated wire loads, at commit 07d4e3b.
      - high
      - TR 1.2 um by 2 um; TM1 held well below its reverse threshold
      - hold at fast_hot, codes 0, 128 and 255
-     - worst 0.115 mV in 22 us; the plan's 270 fA budget should read 270 pA
+     - worst 0.63 mV of line in 22 us as B's node charge (case R5, commit 6d8ebf2); the plan's
+       270 fA budget should read 270 pA
    * - 13
      - the gamma staircase's slope changes tenfold, so TM1's lag and creep give a floor near 115 mV
      - high
@@ -155,6 +166,27 @@ estimated wire loads, at commit 07d4e3b.
      - logic bench: a code change takes effect only at the load edge, and line_start is checked on
        every line
      - 0 failures
+   * - R5
+     - the hold bench watched T - B, which reads only part of a charge into B, and also reads a
+       charge into T, which never reaches the line
+     - low
+     - the held figure is B's node charge over the 22 us pause, in line millivolts (below)
+     - hold at fast_hot, held_drift_mv, the row hold_level
+     - 0.63 mV (code 255; code 0 0.62 mV) in 22 us, where T - B moved 0.26 mV; B and T both rise
+       about 25 mV, which the restore cancels (signoff sim hold at fast_hot, commit 6d8ebf2)
+
+After the hold, T and B float joined by CO, and the restore sets B from B's node charge
+Q_B = CO (B - T) + C_B B alone, where C_B is everything else on B. A charge into B therefore
+moves the line by about dQ_B / (CO + C_B), while a charge into T moves T and B together and is
+undone by the restore. The benches print Q_B / (CO + C_B) = B - alpha T, with
+alpha = CO / (CO + C_B). We take alpha from the restore step of the code-255 column in the same
+run: B floats between clock 257 and the drive, TR lifts T by about 2 V, and B follows by exactly
+alpha of that (restore_alpha). It gives C_B / CO = 1.26 % at tt (about 25 fF on 2 pF), 1.12 %
+at slow_cold and 1.44 % at fast_hot. That matches the circuit: 12 fF of estimated wire, TM2's
+8 um2 gate near threshold (4.7 fF/um2 of oxide, less in depletion) and about 2 fF of TB and TBR
+drain. Code 0's smaller restore step gives 1.19 % at tt (restore_alpha_code0), so C_B moves
+little with the level of B, and code 0's figure would change by about 0.01 mV with it. Once the core
+is extracted, the plate parasitic of CO's bottom plate adds to C_B and enters alpha the same way.
 
 Minor points from the review: vs is a quiet reference, and the benches give it 200 Ohm and 100 pF;
 TR's on-resistance during the drive is part of the restore, and the conversion benches include it.

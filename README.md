@@ -26,9 +26,11 @@ one note for each design failure met on the way (doc/notes/).
 
 ## Results
 
-All figures come from `signoff run signoff/khomet.toml` at commit 07d4e3b, on the schematic
-with junction areas and estimated wire loads; nothing is extracted yet. Limits are the
-specification's, except line_history, which is the project's own row. Rows not met are on
+The figures come from `signoff run signoff/khomet.toml` at commit 07d4e3b, on the schematic
+with junction areas and estimated wire loads; nothing is extracted yet. The hold_level figure and
+the rows from ls_flip_slow_cold down come from `signoff sim` of their benches at commit 6d8ebf2,
+where the held sample is read as B's node charge (Design review, case R5). Limits are the
+specification's, except the project's own rows from line_history down. Rows not met are on
 signoff/pending with their reasons.
 
 | row | limit | tt | slow_cold | fast_hot | status |
@@ -37,7 +39,7 @@ signoff/pending with their reasons.
 | gamma_conversion_typical | at most 6.25 mV at tt | 116.2 mV | | | missed, pending (attempt 1) |
 | swing | at least 1.6 V | 1.671 V | 1.639 V | 1.693 V | met |
 | linearity | at most 12.5 mV, extracted core | 4.2 mV | 12.3 mV | 11.1 mV | met on the schematic; the extracted core is pending |
-| hold_level | at most 3 mV at fast_hot | | | 0.115 mV | met |
+| hold_level | at most 3 mV at fast_hot | | | 0.63 mV | met |
 | hold_line | at most 3 mV at fast_hot | | | 0.023 mV | met |
 | threshold compensation goal | at most 30 mV from typical | 1.921 V | 1.933 V | 1.912 V | met, 12.9 mV (mid-code level at 3.3 V, 27 C, each process) |
 | threshold_mismatch | sigma at most 8 mV | 2.05 mV | | | met, 20 samples |
@@ -47,6 +49,11 @@ signoff/pending with their reasons.
 | logic_reset | 0 unknowns | 0 | | | met |
 | flow rows | no violation, no negative slack | | | | pending, no flow yet |
 | line_history | at most 2 mV | 0.26 mV | 0.25 mV | 0.27 mV | met |
+| ls_flip_slow_cold | at most 24 ns | | 2.51 ns | | met |
+| ls_flip_crossing | at most 24 ns at ss, 3.6 V, vddl 1.08 V, -20 C | | 2.22 ns | | met |
+| tgate_ron | at most 2.85 kOhm | 971 Ohm | 1353 Ohm | 762 Ohm | met |
+| tgate_leakage | at most 1.7 nA at fast_hot | | | 24 pA | met |
+| linearity_mismatch | at most 12.5 mV in each of 5 samples at tt | 3.3 to 7.8 mV | | | met |
 
 The linear transfer at the typical corner, from the same bench alone
 (`signoff sim signoff/khomet.toml conv_linear --corner tt`), gives an endpoint INL of 4.245 mV
