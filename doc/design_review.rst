@@ -182,11 +182,12 @@ undone by the restore. The benches print Q_B / (CO + C_B) = B - alpha T, with
 alpha = CO / (CO + C_B). We take alpha from the restore step of the code-255 column in the same
 run: B floats between clock 257 and the drive, TR lifts T by about 2 V, and B follows by exactly
 alpha of that (restore_alpha). It gives C_B / CO = 1.26 % at tt (about 25 fF on 2 pF), 1.12 %
-at slow_cold and 1.44 % at fast_hot. That matches the circuit: 12 fF of estimated wire, TM2's
-8 um2 gate near threshold (4.7 fF/um2 of oxide, less in depletion) and about 2 fF of TB and TBR
-drain. Code 0's smaller restore step gives 1.19 % at tt (restore_alpha_code0), so C_B moves
-little with the level of B, and code 0's figure would change by about 0.01 mV with it. Once the core
-is extracted, the plate parasitic of CO's bottom plate adds to C_B and enters alpha the same way.
+at slow_cold and 1.44 % at fast_hot. That fits the circuit's own capacitances: 12 fF of
+estimated wire, about 2 fF of TB and TBR drain, and the remaining 11 fF in TM2's 8 um2 gate,
+which near threshold is well under its 37 fF of oxide. Code 0's smaller restore step gives
+1.19 % at tt (restore_alpha_code0), so C_B moves little with the level of B, and code 0's figure
+would change by about 0.01 mV with it. Once the core is extracted, the parasitic of CO's bottom
+plate adds to C_B and enters alpha the same way.
 
 Minor points from the review: vs is a quiet reference, and the benches give it 200 Ohm and 100 pF;
 TR's on-resistance during the drive is part of the restore, and the conversion benches include it.
