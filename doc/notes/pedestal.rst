@@ -59,7 +59,7 @@ at 85 C). The gamma staircase has its own pedestal and law.
 The first row is from copies of the run decks of commit 909443f with the staircase rewritten
 (tt and slow_cold) and ``signoff sim signoff/khomet.toml conv_linear --corner fast_hot`` at
 commit c246c19. The second row is ``signoff sim signoff/khomet.toml conv_linear`` at each corner
-at the commit that set the law. At slow_cold the largest error is now at the top codes (+7.4 mV
+at commit faf45c6. At slow_cold the largest error is now at the top codes (+7.4 mV
 at code 219), which the pedestal does not reach.
 
 Runs
