@@ -38,7 +38,7 @@ class Staircase:
         return 1 if timing.RAMP_STEPS <= clock < timing.LINE_CLOCKS - 1 else 0
 
 
-GAMMA = Staircase(gamma=2.2)
+GAMMA = Staircase(gamma=2.2, pedestal=0.102)
 LINEAR = Staircase(gamma=1.0, pedestal=0.048, span=0.74)
 
 
