@@ -1,5 +1,5 @@
 * Eight columns, each driving its data line
-xdut ramp vs vb line0 line1 line2 line3 line4 line5 line6 line7
+xdut ramp vs vb drain line0 line1 line2 line3 line4 line5 line6 line7
 + kh_in0 kh_in1 kh_in2 kh_in3 kh_in4 kh_in5 kh_in6 kh_in7
 + kp1_in kb_in kc_in kr_in kg_in kp2_in kd_in vddl vdd 0 khomet
 

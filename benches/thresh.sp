@@ -9,7 +9,7 @@ acodes [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c2
 * one column and the shared phases
 xphases kp1_in kb_in kc_in kr_in kg_in kp2_in kd_in
 + kp1 kb kc kr_b kg kg_b kp2_b kd vddl vdd 0 khomet_phases
-xcol ramp vs vb line kh_in0 kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd 0 channel
+xcol ramp vs vb drain line kh_in0 kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd 0 channel
 rline line load 2k
 cline load 0 10p
 

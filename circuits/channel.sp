@@ -1,12 +1,12 @@
 * One Khomet column
-.subckt channel ramp vs vb line kh_in kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd vss
+.subckt channel ramp vs vb drain line kh_in kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd vss
 
 * hold phase
 xls_kh kh_in kh kh_b vddl vdd vss ls
 
 * charge-metering track-and-hold
 xth ramp t s kp1 kh_b kr_b vs vdd vss th_inv
-xcap t b s vss cap_array
+xcap t b s drain vss cap_array
 xref b vb kc kh_b kb vdd vss ref_gen
 
 * output stage and pipelining switch
@@ -24,6 +24,7 @@ ckh kh_b vss 16f
 cramp ramp vss 16f
 cvs vs vss 16f
 cvb vb vss 16f
+cdrain drain vss 16f
 ckp1 kp1 vss 16f
 ckr kr_b vss 16f
 ckc kc vss 16f

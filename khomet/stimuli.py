@@ -9,6 +9,8 @@ from . import timing
 
 STAIR_EDGE_NS = 2.0
 PEDESTAL_OHM = 100.0
+DRAIN_OHM = 1000.0
+DRAIN_RETURN_CLOCK = 292
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
@@ -17,13 +19,17 @@ LINEAR_CODES = [0, 0, 7, 36, 73, 146, 219, 255]
 
 @dataclasses.dataclass(frozen=True)
 class Staircase:
-    """A staircase of one law; the pedestal is its value at 27 C and follows absolute temperature."""
+    """A staircase of one law and its drain ramp.
+
+    The pedestal and the drain's fall are their values at 27 C and follow absolute temperature.
+    """
 
     r0: float = 0.80
     pedestal: float = 0.06
     first_step: float = 0.03
     span: float = 0.78
     gamma: float = 2.2
+    drain: float = 0.0
 
     def step(self, code):
         return self.r0 + self.first_step + self.span * (code / (timing.RAMP_STEPS - 1)) ** self.gamma
@@ -38,7 +44,7 @@ class Staircase:
         return 1 if timing.RAMP_STEPS <= clock < timing.LINE_CLOCKS - 1 else 0
 
 
-GAMMA = Staircase(gamma=2.2, pedestal=0.102)
+GAMMA = Staircase(gamma=2.2, pedestal=0.137, span=0.76, drain=1.1)
 LINEAR = Staircase(gamma=1.0, pedestal=0.048, span=0.74)
 
 
@@ -76,6 +82,20 @@ def staircase_points(stimulus, value, digits=6):
                for line in range(-1, line_end + 1) for clock in range(timing.LINE_CLOCKS)
                if (line, clock) <= (line_end, clock_end)]
     return pwl_points(changes, round(value(timing.LINE_CLOCKS - 2), digits), STAIR_EDGE_NS)
+
+
+def drain_points(stimulus, value):
+    """Corners of the drain ramp, value at rest: it falls to 0 over the staircase and rises again while kp1 holds S."""
+    line_end, clock_end = stimulus.end
+    timeline = timing.Timeline(stimulus.pauses)
+    points = [(0.0, value)]
+    for line in range(0, line_end + 1):
+        if (line, 0) <= (line_end, clock_end):
+            points += [(timeline.clock_start(line, 0), value), (timeline.clock_start(line, timing.RAMP_STEPS), 0.0)]
+        if (line, DRAIN_RETURN_CLOCK + 1) <= (line_end, clock_end):
+            rise = timeline.clock_start(line, DRAIN_RETURN_CLOCK)
+            points += [(rise + timing.CLOCK_NS / 4, 0.0), (rise + timing.CLOCK_NS, value)]
+    return points
 
 
 def clock_points(stimulus):
@@ -119,6 +139,10 @@ def include_text(name, stimulus):
     text.append("* a controlled source here would triple the run time")
     text.append(f"rpedestal stair_raw stair_base {PEDESTAL_OHM:g} tc1={1 / (27 + 273.15):.7g}")
     text.append("vstair stair_src stair_raw 0")
+    drain_amps = stimulus.stair.drain / DRAIN_OHM
+    text.append(spice_pwl("idrain", "0", "drain", [(time, f"{amps:.10g}") for time, amps in drain_points(stimulus, drain_amps)]))
+    text.append("* drain ramp proportional to absolute temperature like the pedestal, with its resistor as source impedance")
+    text.append(f"rdrain drain 0 {DRAIN_OHM:g} tc1={1 / (27 + 273.15):.7g}")
     return "\n".join(text) + "\n"
 
 
