@@ -26,9 +26,9 @@ Blocks
    * - track-and-hold (TM1, TP1, TH, TR)
      - circuits/th_inv.sp
      - ramp t s kp1 kh_b kr_b vs vdd vss
-   * - capacitor array, 12 units for CM and 4 for CO
+   * - capacitor array, 12 units for CM (one of them the drain unit) and 4 for CO
      - circuits/cap_array.sp
-     - t b s vss
+     - t b s d vss
    * - reference and clamp (TMR, TBH, TBR, TB)
      - circuits/ref_gen.sp
      - b vb kc kh_b kb vdd vss
@@ -43,15 +43,15 @@ Blocks
      - in out out_b vddl vdd vss
    * - one column
      - circuits/channel.sp
-     - ramp vs vb line kh_in kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd vss
+     - ramp vs vb drain line kh_in kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd vss
    * - eight columns and seven shared phase shifters
      - circuits/khomet.sp
-     - ramp vs vb line0..7 kh_in0..7 kp1_in kb_in kc_in kr_in kg_in kp2_in kd_in vddl vdd vss
+     - ramp vs vb drain line0..7 kh_in0..7 kp1_in kb_in kc_in kr_in kg_in kp2_in kd_in vddl vdd vss
    * - controller
      - rtl/khomet_ctrl.sv
      - clk rst_n code[63:0] kh[7:0] kp1 kb kc kr kg kp2 kd line_start
 
-Pins of the IP are vdd (3.0 to 3.6 V), vddl (1.08 to 1.32 V), vss, ramp, vs (vdd less 0.2 V, a
+Pins of the IP are vdd (3.0 to 3.6 V), vddl (1.08 to 1.32 V), vss, ramp, drain, vs (vdd less 0.2 V, a
 quiet reference), vb (0.9 V), clk (15.625 MHz), rst_n, the codes and the eight lines. Column i's
 code is code[8i+7:8i].
 
@@ -121,6 +121,29 @@ clock of two lines and a reset.
 Staircase
 ---------
 
-The benches use R0 = 0.95 V, a first step of 30 mV, a span of 0.78 V over 255 steps (gamma 2.2 or
-linear), and a pedestal of 60 mV during the spill (note Spill pedestal). The staircase, clock,
-vs and vb reach the circuit through source impedances with real edges.
+The benches use R0 = 0.80 V and a first step of 30 mV. During the spill the staircase rests on
+a pedestal that follows absolute temperature (note Spill pedestal). Each law has its own
+pedestal, span and drain, given at 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - staircase
+     - pedestal
+     - span
+     - drain
+   * - gamma 2.2
+     - 137 mV
+     - 0.76 V
+     - 1.1 V
+   * - linear
+     - 48 mV
+     - 0.74 V
+     - none
+
+The drain pin carries the bottom plate of one CM unit in every column. It rests at the drain's
+value, falls linearly to 0 V from clock 0 to clock 256 and rises again during clock 292, while
+kp1 holds S at ground. The charge it pulls from S during the ramp is metered from T by TM1, so
+it is part of the sample (Gamma conversion attempts, section Attempt 3). Like the pedestal, its
+value follows absolute temperature. The staircase, drain, clock, vs and vb reach the circuit
+through source impedances with real edges.

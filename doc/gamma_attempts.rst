@@ -47,3 +47,158 @@ stays within 4.2 mV at tt.
 Run: ``signoff run signoff/khomet.toml`` at commit 07d4e3b, conv_gamma at tt, slow_cold and
 fast_hot, schematic with estimated wire loads. At commit 9d0056d, with a 0.76 V span and a 0.6 um
 TR, the same run gave 118.2, 99.2 and 145.3 mV.
+
+The lag law
+-----------
+
+Attempts 2 and 3 were chosen with a lag law fitted on transistor runs (``khomet/lag.py``). S
+follows the pinch-off level P(g) = (g - VT)/n + b (g - VT)^2 of TM1's gate g, less Ut q, where q
+is TM1's drive in thermal voltages. TM1's current, in units of CM Ut per clock, is
+i_s ln^2(1 + exp(q/2)). Charging CM lowers q by that current each clock, a gate step raises q by
+its step in P over Ut, and a drain on S raises q by its own current. In weak inversion the
+current is i_s exp(q), so its inverse grows one unit a clock and this is the plan's law.
+
+The first form of the law lacked the specific current i_s. TM1 runs at an inversion
+coefficient near 2 on the linear staircase and at code 0, so it is in moderate inversion where
+the plan's law assumed weak inversion. With i_s in the law, the start state needs no fitted
+term: the spill starts from S = 0 on the pedestal, runs 17 clocks, drops off the pedestal and
+waits one clock, all under the same law. The law also carries the body effect (b).
+
+The path from the held charge to the line adds a bow, c f (1 - f) at the line fraction f. It is
+fitted on conv_gamma's eight codes and came out between 33 and 52 mV, depending on corner and
+pedestal, so it carries about 3 mV of the law's uncertainty.
+
+.. list-table:: Fitted law, R0 = 0.80 V
+   :header-rows: 1
+
+   * - corner
+     - VT
+     - n
+     - b
+     - i_s
+     - largest misfit of S
+   * - tt
+     - 0.553 V
+     - 1.309
+     - 0.016 /V
+     - 0.073
+     - 0.93 mV
+   * - slow_cold
+     - 0.629 V
+     - 1.313
+     - 0.017 /V
+     - 0.055
+     - 1.05 mV
+   * - fast_hot
+     - 0.462 V
+     - 1.305
+     - 0.015 /V
+     - 0.092
+     - 1.02 mV
+
+Each corner's law was fitted on every code of three one-column runs: S of the code-255
+column at the falling edge of each clock, on the linear staircase with the 60 mV pedestal and
+with none, and on the gamma staircase with the 60 mV pedestal. These were development decks
+made from signoff's conv_gamma run folders at commit 6fac986, and they are not kept. With the
+first cut's pedestal the law with its bow gives conv_gamma's eight codes within 1.6 mV at tt
+and slow_cold (``signoff sim signoff/khomet.toml conv_gamma --corner tt`` and ``--corner
+slow_cold`` at commit 6fac986 gave 99.4 and 89.1 mV, swing 1.639 and 1.616 V; the fast_hot run
+timed out).
+
+Attempt 2: gamma pedestal
+-------------------------
+
+The circuit of attempt 1 with R0 = 0.80 V and a spill pedestal that follows absolute
+temperature. Only the gamma staircase's pedestal changed, from 60 to 102 mV at 27 C. The law
+puts the lowest worst error over the three corners there, because a higher pedestal starts the
+ramp with more lag and so flattens the creep over the first 40 codes. A longer spill acts
+through the same start state and was not needed. The law predicted 51.7 mV (code 36) at tt,
+51.5 mV (code 36) at slow_cold and 52.9 mV (code 182) at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst error
+     - at code
+     - swing
+   * - tt
+     - +48.6 mV
+     - 36
+     - 1.558 V
+   * - slow_cold
+     - +48.1 mV
+     - 36
+     - 1.555 V
+   * - fast_hot
+     - -51.7 mV
+     - 182
+     - 1.542 V
+
+The error fell by half, but the swing row failed at every corner. The pedestal raises the
+level S spills to, so less charge is metered over the ramp (note Gamma pedestal and swing).
+This circuit is therefore not kept.
+
+Run: ``signoff sim signoff/khomet.toml conv_gamma --corner tt`` (and ``slow_cold``,
+``fast_hot``) at commit 022422f, schematic with estimated wire loads.
+
+Attempt 3: levelling drain
+--------------------------
+
+One of CM's 12 units has its bottom plate on a shared drain pin instead of vss. The drain rests
+at its amplitude, falls linearly to 0 V over the 256 steps and rises again during kp1, while
+TP1 holds S, so the charge it pulls from S during the ramp comes from T through TM1. The
+amplitude is a staircase input that follows absolute temperature like the pedestal, and it is
+zero for the linear staircase. The benches drive the pin from a current into 1 kOhm, which is
+also its source impedance. The drain keeps TM1's current from falling to the creep current on
+the flat codes and adds a term linear in code to the sample, which offsets part of the lag's
+curvature. Its charge also widens the swing without raising S, so it buys back the swing that
+the pedestal cost.
+
+The law chose the amplitude (1.1 V at 27 C), the gamma pedestal (137 mV at 27 C) and the gamma
+span (0.76 V) together. It keeps the swing above 1.62 V and TM1's headroom at ff, 85 C and 3.0 V
+above 0.15 V. A larger drain lowers the law's figure only slightly (28 mV is its best at any
+amplitude) and costs that headroom. The law predicted 28.1 mV (code 36) at tt, 28.1 mV
+(code 36) at slow_cold and 25.8 mV (code 36) at fast_hot on the bench's codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst error
+     - at code
+     - swing
+   * - tt
+     - -29.3 mV
+     - 146
+     - 1.691 V
+   * - slow_cold
+     - +25.7 mV
+     - 36
+     - 1.659 V
+   * - fast_hot
+     - -38.6 mV
+     - 146
+     - 1.707 V
+
+At tt and slow_cold every code lies within 3.4 mV of the law. At fast_hot the transistors bow
+about 12 mV further negative through the middle codes than the law, a term with the drain in at
+85 C that the law does not carry; at fast_hot without the drain (attempt 2) it was within 1.2 mV.
+
+Run: ``signoff sim signoff/khomet.toml conv_gamma --corner tt`` (and ``slow_cold``,
+``fast_hot``) at commit f34bf34, schematic with estimated wire loads.
+
+The drain costs TM1 headroom on the gamma staircase only. At ff, 85 C and 3.0 V the least T - S
+of the code-255 column is 0.215 V (the law's estimate was 0.198 V), and the gamma error there is
+28.9 mV with a swing of 1.659 V (``signoff sim signoff/khomet.toml conv_gamma --corner fast_hot
+--at vdd=3.0``, commit f34bf34). The linear staircase keeps its drain pin at 0 V, and conv_linear
+gives an INL of 4.16 mV at tt with a swing of 1.682 V, and 0.330 V of headroom at tt and 3.0 V
+(``signoff sim signoff/khomet.toml conv_linear --corner tt``, commit f34bf34).
+
+Status
+------
+
+Both gamma rows stay missed after three recorded attempts. The best circuit is attempt 3, at
+29.3 mV at tt and 38.6 mV worst over the corners, against 12.5 mV at every corner and 6.25 mV
+at tt. By the fitted law no start state reaches below about 50 mV, and no linear drain below
+about 28 mV, so the rows are out of reach in this architecture.
