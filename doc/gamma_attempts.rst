@@ -194,6 +194,10 @@ of the code-255 column is 0.215 V (the law's estimate was 0.198 V), and the gamm
 --at vdd=3.0``, commit f34bf34). The linear staircase keeps its drain pin at 0 V, and conv_linear
 gives an INL of 4.16 mV at tt with a swing of 1.682 V, and 0.330 V of headroom at tt and 3.0 V
 (``signoff sim signoff/khomet.toml conv_linear --corner tt``, commit f34bf34).
+conv_linear at slow_cold and fast_hot has not been run with the drain pin in yet. The threshold
+row's 20 mismatch samples with the drain unit in are not complete either: a run of thresh with
+20 samples at commit f34bf34 stopped after 13 of them, which spread by 1.8 mV (sigma), so that
+row still has to be run in full.
 
 Status
 ------
