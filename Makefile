@@ -1,6 +1,7 @@
 # Khomet build, benches and sign-off
 
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 YOSYS    ?= yosys
 NGSPICE  ?= ngspice
 SIGNOFF  ?= signoff
@@ -21,16 +22,18 @@ COSIM_SO  := $(COSIM_DIR)/khomet_cosim.so
 SYNTH_DIR := $(BUILD_DIR)/synth
 SYNTH_NET := $(SYNTH_DIR)/khomet_ctrl.v
 GATESIM_DIR := $(BUILD_DIR)/gatesim
+CORE_GDS  := $(BUILD_DIR)/layout/core.gds
+CORE_BLOCKS := circuits/th_inv.sp circuits/cap_array.sp circuits/ref_gen.sp circuits/out_pmos.sp
 STIMULI   := $(wildcard benches/stimuli/*)
 
 BENCHES := conv_gamma conv_linear hold thresh power ls_flip tgate_ron
 VENV := $(BUILD_DIR)/venv
 
-.PHONY: all build stimuli cosim synth main logic gatesim test signoff $(BENCHES) clean
+.PHONY: all build stimuli cosim synth layout layout-png main logic gatesim test signoff $(BENCHES) clean
 
 all: build
 
-build: cosim synth
+build: cosim synth layout
 
 # bench stimuli are committed; this rewrites them from khomet/stimuli.py
 stimuli:
@@ -72,6 +75,18 @@ $(SYNTH_NET): $(RTL_CTRL)
 	  tee -o $(SYNTH_DIR)/stat.txt stat -liberty $(LIB_TYP); \
 	  write_verilog -noattr -noexpr $(SYNTH_NET).tmp"
 	mv $(SYNTH_NET).tmp $(SYNTH_NET)
+
+# drawn core from the kit's PCells; PYTHON_EXE must have the klayout module
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py $(CORE_BLOCKS)
+	$(PYTHON_EXE) layout/core.py $@
+
+# datasheet picture of the drawn core, committed with its generator layout/picture.py
+layout-png: doc/images/core_layout.png
+
+doc/images/core_layout.png: layout/picture.py $(CORE_GDS)
+	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) $@
 
 # main job: one eight-column conversion at the typical corner
 # signoff sim exits 1 on the gamma rows, which are pending, so the recipe checks the levels instead

@@ -4,21 +4,16 @@
 * hold phase
 xls_kh kh_in kh kh_b vddl vdd vss ls
 
-* charge-metering track-and-hold
-xth ramp t s kp1 kh_b kr_b vs vdd vss th_inv
-xcap t b s vss cap_array
-xref b vb kc kh_b kb vdd vss ref_gen
+* drawn core
+* T, S and B are ports only so that the benches can probe them
+xcore ramp vs vb t s b x kp1 kh_b kr_b kc kb kp2_b kd vdd vss core
 
-* output stage and pipelining switch
-xout b x kp2_b kd vdd vss out_pmos
+* pipelining switch
 xtg x line kg kg_b vdd vss tgate
 
 * estimated wire loads
-* Metal2 at 0.2 fF/um on an 80 um by 120 um column floorplan: T, S, B and X
-* cross the capacitor array once, shared nets run one column pitch
-ct t vss 16f
-cs s vss 16f
-cb b vss 12f
+* Metal2 at 0.2 fF/um on an 80 um by 120 um column floorplan, shared nets run one column pitch
+* and X runs past the array to the line switch; T, S and B are extracted with the core
 cx x vss 24f
 ckh kh_b vss 16f
 cramp ramp vss 16f
