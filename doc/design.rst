@@ -35,6 +35,9 @@ Blocks
    * - output stage (TP2, TM2, TD)
      - circuits/out_pmos.sp
      - b x kp2_b kd vdd vss
+   * - drawn core: track-and-hold, array, reference and output stage
+     - circuits/core.sp
+     - ramp vs vb t s b x kp1 kh_b kr_b kc kb kp2_b kd vdd vss
    * - line switch
      - circuits/tgate.sp
      - x line kg kg_b vdd vss

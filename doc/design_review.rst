@@ -145,8 +145,10 @@ estimated wire loads, at commit 07d4e3b.
      - a core cell with both metering stages and the capacitor array, drawn by a KLayout script, with
        a configuration of kind analog that runs DRC, LVS and the linearity row on its extracted
        netlist at every corner
-     - not built yet; on the pending list (metering_layout, linearity_extracted)
-     - the linearity row is judged on schematics until then
+     - signoff/khomet_core.toml: DRC, LVS and conv_linear on the extracted core at every corner
+       (Khomet core layout)
+     - DRC clean and LVS match; 4.599, 13.645 and 10.010 mV at tt, slow_cold and fast_hot at
+       commit c6c6d45, so slow_cold misses and is pending (note Linearity of the extracted core)
    * - S3
      - the plan never says when codes load, and the staircase source cannot tell clock 0
      - medium

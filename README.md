@@ -20,14 +20,16 @@ SystemVerilog on sg13g2_stdcell, cosimulated in ngspice through d_cosim and Veri
   controller: line counter, code registers, hold comparators, phases ─► level shifters ─► switches
 ```
 
-The documents are in doc/: Khomet design (blocks, ports, timing and staircase), Design review
-(the review of the plan, its cases and what each run measured), Gamma conversion attempts, and
-one note for each design failure met on the way (doc/notes/).
+The documents are in doc/: Khomet design (blocks, ports, timing and staircase), Khomet core
+layout (the drawn core, its array pattern and what DRC, LVS and the extracted run measured),
+Design review (the review of the plan, its cases and what each run measured), Gamma conversion
+attempts, and one note for each design failure met on the way (doc/notes/).
 
 ## Results
 
 All figures come from `signoff run signoff/khomet.toml` at commit 07d4e3b, on the schematic
-with junction areas and estimated wire loads; nothing is extracted yet. Limits are the
+with junction areas and estimated wire loads, except linearity, which comes from
+`signoff run signoff/khomet_core.toml` at commit c6c6d45 on the extracted core. Limits are the
 specification's, except line_history, which is the project's own row. Rows not met are on
 signoff/pending with their reasons.
 
@@ -36,7 +38,7 @@ signoff/pending with their reasons.
 | gamma_conversion | at most 12.5 mV | 116.2 mV | 98.5 mV | 143.2 mV | missed, pending (attempt 1) |
 | gamma_conversion_typical | at most 6.25 mV at tt | 116.2 mV | | | missed, pending (attempt 1) |
 | swing | at least 1.6 V | 1.671 V | 1.639 V | 1.693 V | met |
-| linearity | at most 12.5 mV, extracted core | 4.2 mV | 12.3 mV | 11.1 mV | met on the schematic; the extracted core is pending |
+| linearity | at most 12.5 mV, extracted core | 4.60 mV | 13.65 mV | 10.01 mV | missed at slow_cold, pending (12.3 mV on the schematic with estimated loads) |
 | hold_level | at most 3 mV at fast_hot | | | 0.115 mV | met |
 | hold_line | at most 3 mV at fast_hot | | | 0.023 mV | met |
 | threshold compensation goal | at most 30 mV from typical | 1.921 V | 1.933 V | 1.912 V | met, 12.9 mV (mid-code level at 3.3 V, 27 C, each process) |
@@ -50,7 +52,9 @@ signoff/pending with their reasons.
 
 The linear transfer at the typical corner, from the same bench alone
 (`signoff sim signoff/khomet.toml conv_linear --corner tt`), gives an endpoint INL of 4.245 mV
-(code 219) and a swing of 1.773 V, the same as in the whole run.
+(code 219) and a swing of 1.773 V on the schematic at commit 9c83f75. Since the core was drawn,
+signoff/khomet.toml simulates its extracted netlist in every bench; the other rows of the
+table have not been run again on it.
 
 ## Set-up
 
@@ -73,12 +77,16 @@ One bench at one corner runs with `make BENCH CORNER=NAME`, for example `make ho
 CORNER=fast_hot`. Benches: conv_gamma, conv_linear, hold, thresh, power, ls_flip, tgate_ron;
 `make logic` runs the logic bench and `make gatesim` the logic benches on the synthesised
 netlist. `make stimuli` rewrites the committed bench stimuli in benches/stimuli/ from
-khomet/stimuli.py.
+khomet/stimuli.py. `make layout` draws the core into build/layout/core.gds with `$PYTHON_EXE`,
+which must have the klayout module (`make build` includes it), and `make layout-png` writes the
+picture of it in doc/images/.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification over the
 corners and mismatch (`signoff help`). `make signoff` runs it whole on signoff/khomet.toml, whose
-limits come unchanged from the locked copy in signoff/khomet.limits.toml. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+limits come unchanged from the locked copy in signoff/khomet.limits.toml, and
+`signoff run signoff/khomet_core.toml` runs DRC, LVS and the linearity row on the drawn core
+(about 11 minutes on two cores). The last line of a run is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is
 on signoff/pending, the one list of rows not yet met and parts not yet built, which CI prints.
