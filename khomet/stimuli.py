@@ -11,6 +11,7 @@ STAIR_EDGE_NS = 2.0
 PEDESTAL_OHM = 100.0
 DRAIN_OHM = 1000.0
 DRAIN_RETURN_CLOCK = 292
+ABSOLUTE_TC = 1 / (27 + 273.15)
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
@@ -27,7 +28,7 @@ class Staircase:
 
     r0: float = 0.80
     pedestal: float = 0.06
-    pedestal_tc: float = 1 / (27 + 273.15)
+    pedestal_tc: float = ABSOLUTE_TC
     first_step: float = 0.03
     span: float = 0.78
     gamma: float = 2.2
@@ -144,7 +145,7 @@ def include_text(name, stimulus):
     drain_amps = stimulus.stair.drain / DRAIN_OHM
     text.append(spice_pwl("idrain", "0", "drain", [(time, f"{amps:.10g}") for time, amps in drain_points(stimulus, drain_amps)]))
     text.append("* drain ramp proportional to absolute temperature like the pedestal, with its resistor as source impedance")
-    text.append(f"rdrain drain 0 {DRAIN_OHM:g} tc1={1 / (27 + 273.15):.7g}")
+    text.append(f"rdrain drain 0 {DRAIN_OHM:g} tc1={ABSOLUTE_TC:.7g}")
     return "\n".join(text) + "\n"
 
 
