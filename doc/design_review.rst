@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the requirements
 and the plan. Findings 1 to 16 are theirs, cases S1 to S3 come from a second reading of the plan,
-case R5 comes from the review of the revised plan after the first cut, and each is given with the failing case, its severity, the fix or the reason for none, the run
-that covers it and what that run measured on the first whole circuit. Unless a line says
+cases R1 to R5 come from the review of the revised plan after the first cut, and each is given
+with the failing case, its severity, the fix or the reason for none, the run that covers it and
+what that run measured. Unless a line says
 otherwise, the figures come from ``signoff run signoff/khomet.toml`` on the schematic with
 estimated wire loads, at commit 07d4e3b.
 
@@ -93,20 +94,22 @@ estimated wire loads, at commit 07d4e3b.
      - the staircase rests on a pedestal during the spill and drops to R0 one clock before the ramp;
        the pedestal is 60 mV, not 20 mV (note Spill pedestal)
      - conv_linear, error of the early codes after the endpoint fit, at most 2 mV
-     - 1.95 mV at tt, 5.93 mV at slow_cold, 3.96 mV at fast_hot (code 7); the pedestal does not
-       track temperature, which is open
+     - 1.95 mV at tt, 5.93 mV at slow_cold, 3.96 mV at fast_hot (code 7) in the first cut; with
+       R0 at 0.80 V and a pedestal of 49 mV rising 0.233 mV/K, 0.41, 1.32 and 0.42 mV (signoff sim
+       conv_linear at each corner, commit faf45c6)
    * - 10
      - a spill that ends too close to ground stops following its time law
      - medium
-     - R0 near 0.95 V and a long TM1
+     - R0 near 0.95 V and a long TM1; R0 is now 0.80 V (case R1), with S0 kept above 3 n Ut
      - conv_linear, S0 at slow_cold, at least 0.1 V
-     - 0.227 V at slow_cold
+     - 0.227 V at slow_cold in the first cut; 0.108 V with R0 at 0.80 V (commit faf45c6)
    * - 11
      - TM1 leaves saturation at the fast corner, 85 C and 3.0 V
      - high
-     - long TM1 and the 3:1 ratio
-     - the figure of finding 1 at fast_hot with vdd 3.0 V, a crossing
-     - not run yet; on the pending list with the other crossings
+     - long TM1 and the 3:1 ratio, and R0 lowered to 0.80 V (case R1)
+     - the project's row tm1_headroom, the figure of finding 1 at fast_hot with vdd 3.0 V
+     - 0.039 V in the first cut, 0.270 V now (commit faf45c6); recorded with the other crossings
+       (Crossings)
    * - 12
      - a minimum TR leaks more than the hold allows at code 255 and fast_hot
      - high
@@ -120,7 +123,9 @@ estimated wire loads, at commit 07d4e3b.
      - none in this architecture; both gamma rows stay binding and pending, and three recorded
        attempts aim at the term (Gamma conversion attempts)
      - conv_gamma at every corner
-     - 116.2 mV at tt, 98.5 to 143.2 mV over the corners (attempt 1)
+     - 116.2 mV at tt, 98.5 to 143.2 mV over the corners (attempt 1); 29.3, 25.7 and 38.6 mV at
+       tt, slow_cold and fast_hot with the levelling drain (attempt 3, commit f34bf34), still
+       pending after three recorded attempts
    * - 14
      - TM2's gate charge couples the line step into B, with a voltage dependence
      - medium
@@ -168,6 +173,40 @@ estimated wire loads, at commit 07d4e3b.
      - logic bench: a code change takes effect only at the load edge, and line_start is checked on
        every line
      - 0 failures
+   * - R1
+     - TM1 runs out of headroom at ff, 85 C and 3.0 V, because T follows vs down while S does not
+     - high
+     - R0 lowered from 0.95 V to 0.80 V, and the linear span from 0.78 V to 0.74 V; S0 stays above
+       3 n Ut at slow_cold (note TM1 headroom at the low supply)
+     - the project's row tm1_headroom, least T less S of the code-255 column on fast_hot at
+       vdd 3.0 V, at least 0.12 V; conv_linear prints s0_v at every corner
+     - 0.270 V at the crossing (0.039 V in the first cut); S0 0.108 V at slow_cold (signoff sim
+       conv_linear, commit faf45c6); the INL at the crossing is listed (Crossings)
+   * - R2
+     - one start state cannot serve both staircases, and the plan's law missed the linear one
+     - high
+     - each staircase has its own pedestal and temperature law; the 30 mV first step stays. The law
+       needed moderate inversion, not a spill term (Gamma conversion attempts)
+     - conv_linear and conv_gamma at every corner after each attempt
+     - linear INL 3.2, 7.4 and 2.3 mV at tt, slow_cold and fast_hot with 49 mV rising 0.233 mV/K
+       (commit faf45c6); gamma with 137 mV and the drain, attempt 3
+   * - R3
+     - a transistor drain on S breaks the threshold mismatch row
+     - high
+     - the drain is one CM unit (0.5 pF) whose bottom plate is on a shared drain ramp, so it
+       matches like the MIM array
+     - thresh with 20 mismatch samples at tt, with the drain unit in (its ramp is flat on the linear
+       staircase that thresh uses)
+     - sigma 2.05 mV over 20 samples (signoff sim thresh --corner tt, commit d36cbea); the drain
+       ramp itself is not exercised by it, so the drain unit's mismatch enters only as a CM unit
+   * - R4
+     - the drain's size and temperature behaviour were wrong in the plan
+     - medium
+     - sized by the fitted law (a 1.1 V fall at 27 C on one unit, proportional to absolute
+       temperature), with the gamma pedestal retuned to 137 mV
+     - conv_gamma at every corner
+     - 29.3, 25.7 and 38.6 mV at tt, slow_cold and fast_hot (attempt 3, signoff sim at commit
+       f34bf34); the gamma rows stay pending, out of reach after three attempts
    * - R5
      - the hold bench watched T - B, which reads only part of a charge into B, and also reads a
        charge into T, which never reaches the line
