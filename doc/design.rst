@@ -125,22 +125,25 @@ Staircase
 ---------
 
 The benches use R0 = 0.80 V and a first step of 30 mV. During the spill the staircase rests on
-a pedestal that follows absolute temperature (note Spill pedestal). Each law has its own
-pedestal, span and drain, given at 27 C:
+a pedestal that follows temperature (note Spill pedestal). Each law has its own pedestal,
+span and drain, given at 27 C:
 
 .. list-table::
    :header-rows: 1
 
    * - staircase
      - pedestal
+     - pedestal's rise
      - span
      - drain
    * - gamma 2.2
      - 137 mV
+     - proportional to absolute temperature
      - 0.76 V
      - 1.1 V
    * - linear
-     - 48 mV
+     - 49 mV
+     - 0.233 mV/K
      - 0.74 V
      - none
 

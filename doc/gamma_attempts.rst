@@ -194,15 +194,17 @@ of the code-255 column is 0.215 V (the law's estimate was 0.198 V), and the gamm
 --at vdd=3.0``, commit f34bf34). The linear staircase keeps its drain pin at 0 V, and conv_linear
 gives an INL of 4.16 mV at tt with a swing of 1.682 V, and 0.330 V of headroom at tt and 3.0 V
 (``signoff sim signoff/khomet.toml conv_linear --corner tt``, commit f34bf34).
-conv_linear at slow_cold and fast_hot has not been run with the drain pin in yet. The threshold
-row's 20 mismatch samples with the drain unit in are not complete either: a run of thresh with
-20 samples at commit f34bf34 stopped after 13 of them, which spread by 1.8 mV (sigma), so that
-row still has to be run in full.
+With the drain pin in and the linear staircase's own pedestal law, conv_linear gives 7.40 mV at
+slow_cold, against 7.38 mV before the drain was merged, and thresh with 20 mismatch samples at
+tt gives a sigma of 2.05 mV (``signoff sim signoff/khomet.toml conv_linear --corner slow_cold``
+and ``thresh --corner tt``, commit d36cbea, schematic). The whole sign-off run of both
+configurations gives the rest (README).
 
-Status
-------
+Where the rows stand
+--------------------
 
-Both gamma rows stay missed after three recorded attempts. The best circuit is attempt 3, at
-29.3 mV at tt and 38.6 mV worst over the corners, against 12.5 mV at every corner and 6.25 mV
-at tt. By the fitted law no start state reaches below about 50 mV, and no linear drain below
-about 28 mV, so the rows are out of reach in this architecture.
+Attempt 3 is the circuit kept. Both gamma rows miss after three recorded attempts, so they stay
+on signoff/pending as unmet with attempt 3's figures. By the fitted law, no pedestal gets below
+about 50 mV and no drain that leaves TM1 its 0.12 V of headroom gets below about 28 mV, so the
+rows are out of reach in this architecture. The charge-summing branch, which meters one large
+step a bit where the lag is constant, is the route past this floor.

@@ -46,16 +46,17 @@ The array holds 36 cap_cmim units of 18.2 um (0.5 pF), 5 um apart. The pattern i
 the top of the script, one letter a unit, north row first::
 
     X X X X X X
-    X M M M M X
+    X D M M M X
     X M O O M X
     X M O O M X
     X M M M M X
     X X X X X X
 
 O is a CO unit (top plate T, bottom plate B), M a CM unit (S over vss) and X a dummy with both
-plates on vss, which LVS drops. A fourth letter, D, is a CM unit whose bottom plate goes to its
-own port dr, for a drain ramp on S. Changing one M to D is the whole change in the script; the
-D unit's plate then leaves on Metal5 through a free channel to its own track. Unit counts and
+plates on vss, which LVS drops. D is the CM unit whose bottom plate goes to its own port dr, the
+drain ramp on S (Gamma conversion attempts, section Attempt 3). Its plate leaves on Metal5
+through a free channel to its own track. A single unit cannot sit on the centroid, so the drain
+unit takes a corner of the CM ring, and its charge is a twelfth of CM's. Unit counts and
 sizes must still agree with circuits/cap_array.sp, which LVS checks.
 
 Each signal leaves the array south through a channel between two columns. T runs on

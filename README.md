@@ -10,7 +10,8 @@ SystemVerilog on sg13g2_stdcell, cosimulated in ngspice through d_cosim and Veri
 ```
                  ramp
                   │
-  vs ─ TR ──► T ─ TM1 ─ S ─ CM (6 pF) ─ vss        vdd ─ TH ─► S ─ TP1 ─► vss
+  vs ─ TR ──► T ─ TM1 ─ S ─ CM (5.5 pF) ─ vss      vdd ─ TH ─► S ─ TP1 ─► vss
+              │           S ─ one CM unit (0.5 pF) ─ drain
               │
               CO (2 pF)
               │
@@ -20,9 +21,11 @@ SystemVerilog on sg13g2_stdcell, cosimulated in ngspice through d_cosim and Veri
   controller: line counter, code registers, hold comparators, phases ─► level shifters ─► switches
 ```
 
-The documents are in doc/: Khomet design (blocks, ports, timing and staircase), Design review
-(the review of the plan, its cases and what each run measured), Gamma conversion attempts, and
-one note for each design failure met on the way (doc/notes/).
+The documents are in doc/: Khomet design (blocks, ports, timing and staircase), Khomet core
+layout (the drawn and extracted core), Design review (the review of the plan, its cases and what
+each run measured), Gamma conversion attempts, Crossings (the benches at the corner pairings that
+the sign-off corners leave out), and one note for each design failure met on the way
+(doc/notes/).
 
 ## Results
 
