@@ -34,11 +34,11 @@ cline7 load7 0 10p
 .nodeset v(xdut.xcol2.xls_kh.a)={vdd} v(xdut.xcol2.xls_kh.b)=0 v(xdut.xcol3.xls_kh.a)={vdd} v(xdut.xcol3.xls_kh.b)=0
 .nodeset v(xdut.xcol4.xls_kh.a)={vdd} v(xdut.xcol4.xls_kh.b)=0 v(xdut.xcol5.xls_kh.a)={vdd} v(xdut.xcol5.xls_kh.b)=0
 .nodeset v(xdut.xcol6.xls_kh.a)={vdd} v(xdut.xcol6.xls_kh.b)=0 v(xdut.xcol7.xls_kh.a)={vdd} v(xdut.xcol7.xls_kh.b)=0
-.ic v(xdut.xcol0.t)={vdd-0.2} v(xdut.xcol0.s)={vdd} v(xdut.xcol0.b)=0 v(xdut.xcol0.x)=0 v(xdut.xcol0.xout.d)=0 v(line0)=0 v(load0)=0
-.ic v(xdut.xcol1.t)={vdd-0.2} v(xdut.xcol1.s)={vdd} v(xdut.xcol1.b)=0 v(xdut.xcol1.x)=0 v(xdut.xcol1.xout.d)=0 v(line1)=0 v(load1)=0
-.ic v(xdut.xcol2.t)={vdd-0.2} v(xdut.xcol2.s)={vdd} v(xdut.xcol2.b)=0 v(xdut.xcol2.x)=0 v(xdut.xcol2.xout.d)=0 v(line2)=0 v(load2)=0
-.ic v(xdut.xcol3.t)={vdd-0.2} v(xdut.xcol3.s)={vdd} v(xdut.xcol3.b)=0 v(xdut.xcol3.x)=0 v(xdut.xcol3.xout.d)=0 v(line3)=0 v(load3)=0
-.ic v(xdut.xcol4.t)={vdd-0.2} v(xdut.xcol4.s)={vdd} v(xdut.xcol4.b)=0 v(xdut.xcol4.x)=0 v(xdut.xcol4.xout.d)=0 v(line4)=0 v(load4)=0
-.ic v(xdut.xcol5.t)={vdd-0.2} v(xdut.xcol5.s)={vdd} v(xdut.xcol5.b)=0 v(xdut.xcol5.x)=0 v(xdut.xcol5.xout.d)=0 v(line5)=0 v(load5)=0
-.ic v(xdut.xcol6.t)={vdd-0.2} v(xdut.xcol6.s)={vdd} v(xdut.xcol6.b)=0 v(xdut.xcol6.x)=0 v(xdut.xcol6.xout.d)=0 v(line6)=0 v(load6)=0
-.ic v(xdut.xcol7.t)={vdd-0.2} v(xdut.xcol7.s)={vdd} v(xdut.xcol7.b)=0 v(xdut.xcol7.x)=0 v(xdut.xcol7.xout.d)=0 v(line7)=0 v(load7)=0
+.ic v(xdut.xcol0.t)={vdd-0.2} v(xdut.xcol0.s)={vdd} v(xdut.xcol0.b)=0 v(xdut.xcol0.x)=0 v(line0)=0 v(load0)=0
+.ic v(xdut.xcol1.t)={vdd-0.2} v(xdut.xcol1.s)={vdd} v(xdut.xcol1.b)=0 v(xdut.xcol1.x)=0 v(line1)=0 v(load1)=0
+.ic v(xdut.xcol2.t)={vdd-0.2} v(xdut.xcol2.s)={vdd} v(xdut.xcol2.b)=0 v(xdut.xcol2.x)=0 v(line2)=0 v(load2)=0
+.ic v(xdut.xcol3.t)={vdd-0.2} v(xdut.xcol3.s)={vdd} v(xdut.xcol3.b)=0 v(xdut.xcol3.x)=0 v(line3)=0 v(load3)=0
+.ic v(xdut.xcol4.t)={vdd-0.2} v(xdut.xcol4.s)={vdd} v(xdut.xcol4.b)=0 v(xdut.xcol4.x)=0 v(line4)=0 v(load4)=0
+.ic v(xdut.xcol5.t)={vdd-0.2} v(xdut.xcol5.s)={vdd} v(xdut.xcol5.b)=0 v(xdut.xcol5.x)=0 v(line5)=0 v(load5)=0
+.ic v(xdut.xcol6.t)={vdd-0.2} v(xdut.xcol6.s)={vdd} v(xdut.xcol6.b)=0 v(xdut.xcol6.x)=0 v(line6)=0 v(load6)=0
+.ic v(xdut.xcol7.t)={vdd-0.2} v(xdut.xcol7.s)={vdd} v(xdut.xcol7.b)=0 v(xdut.xcol7.x)=0 v(line7)=0 v(load7)=0

@@ -18,7 +18,7 @@ cline load 0 10p
 .nodeset v(xphases.xls_kc.a)={vdd} v(xphases.xls_kc.b)=0 v(xphases.xls_kr.a)={vdd} v(xphases.xls_kr.b)=0
 .nodeset v(xphases.xls_kg.a)={vdd} v(xphases.xls_kg.b)=0 v(xphases.xls_kp2.a)={vdd} v(xphases.xls_kp2.b)=0
 .nodeset v(xphases.xls_kd.a)={vdd} v(xphases.xls_kd.b)=0 v(xcol.xls_kh.a)={vdd} v(xcol.xls_kh.b)=0
-.ic v(xcol.t)={vdd-0.2} v(xcol.s)={vdd} v(xcol.b)=0 v(xcol.x)=0 v(xcol.xout.d)=0 v(line)=0 v(load)=0
+.ic v(xcol.t)={vdd-0.2} v(xcol.s)={vdd} v(xcol.b)=0 v(xcol.x)=0 v(line)=0 v(load)=0
 
 .save v(line)
 .tran 10n {t_stop}
