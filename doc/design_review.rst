@@ -36,11 +36,12 @@ estimated wire loads, at commit 07d4e3b.
      - TM1's body tied to S forward-biases its drain junction in hold and empties the sample
      - high
      - TM1's body is the grounded substrate
-     - hold at fast_hot; the planted fault tm1_body_to_s against the linearity row
-     - held level moves 0.63 mV of line in 22 us (case R5). With the fault, T rises 0.38 V in the
-       pause at code 255, but B follows it and B's node charge moves about 1 mV of line, so the
-       hold row cannot see it; the fault removes TM1's body effect instead, T meets S at
-       slow_cold and the linear transfer bows by 228 mV (signoff sim on a patched copy, commit
+     - hold at fast_hot; the planted fault tm1_body_to_s, against LVS of the drawn core
+     - held level moves 0.57 mV of line in 22 us (case R5, extracted core, signoff sim hold at
+       commit 0ea58e2). In the drawn core TM1 sits in the grounded substrate and cannot be tied to S, so the
+       fault (the body tied to S in th_inv's schematic) is caught by LVS; the benches simulate the
+       extracted core, which the schematic slip does not reach. On the schematic the fault made
+       the linear transfer bow by 228 mV at slow_cold (signoff sim on a patched copy, commit
        6d8ebf2)
    * - 4
      - a PMOS clamp switch cannot pass B0, 0.1 to 0.4 V
@@ -55,11 +56,13 @@ estimated wire loads, at commit 07d4e3b.
      - TBH, a per-column switch in series with the clamp, opens with kh
      - conv_linear, the held sample of code 0 as B's node charge from clock 1 to clock 257, in
        line millivolts (code0_charge_drift_mv), at most 1 mV; it stands in for the plan's run with
-       the ramp extended by 2 us, which is not built. The planted fault tbh_on_kh puts TBH on the
-       wrong phase, against the hold row
+       the ramp extended by 2 us, which is not built
      - -0.28 mV at tt, -0.45 mV at slow_cold, +0.11 mV at fast_hot (signoff sim conv_linear at
        each corner, commit 6d8ebf2); over the same span B and T fall together by 12 mV at tt and
-       22 mV at slow_cold, which the restore cancels. With tbh_on_kh the hold row reads 40.8 mV
+       22 mV at slow_cold, which the restore cancels. A planted fault with TBH on the wrong phase
+       read 40.8 mV on the hold row on the schematic; once the core was drawn the slip could only
+       be made at the core's kh_b port, which inverts TH too, and the hold bench's restore step
+       then fails to measure, which is no catch, so that fault was withdrawn
    * - 6
      - kh overlapping kp1 shorts vdd to ground through TH and TP1
      - high
