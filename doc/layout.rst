@@ -157,11 +157,18 @@ The linear transfer (endpoint-fit INL, conv_linear):
      - 4.599 mV
      - 13.645 mV
      - 10.010 mV
+   * - extracted core, drain unit drawn, linear pedestal law of commit faf45c6
+     - 2.173 mV
+     - 5.520 mV
+     - 1.313 mV
 
-The extracted core misses the specification's 12.5 mV at slow_cold. The schematic without the
-estimated loads on T, S and B misses it by the same amount, so the layout itself adds under
-0.1 mV there, and the miss belongs to the staircase's start state at slow_cold (note Linearity
-of the extracted core).
+The first three rows are on the first staircase (60 mV pedestal, R0 0.95 V). There the
+extracted core missed the specification's 12.5 mV at slow_cold, and so did the schematic
+without the estimated loads on T, S and B, so the layout itself adds under 0.1 mV and the miss
+belonged to the staircase's start state (note Linearity of the extracted core). The last row is
+``signoff run signoff/khomet_core.toml`` in ``.ci/run`` from a clean clone of commit 8028cb4,
+which ends SIGNOFF PASS with DRC, LVS, extraction and both faults (cm_unit_dummy and
+tm1_body_to_s, each caught by LVS).
 
 Runs
 ----

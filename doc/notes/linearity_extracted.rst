@@ -21,7 +21,9 @@ Fix
 
 None in the layout. The pedestal and span of the staircase are the lever. With the later
 staircase that follows absolute temperature (48 mV pedestal, 0.74 V span, commit c246c19), the
-same extracted core gives 2.986, 6.456 and 8.704 mV at tt, slow_cold and fast_hot.
+same extracted core gives 2.986, 6.456 and 8.704 mV at tt, slow_cold and fast_hot. With the
+pedestal law of the linear staircase now in use (49 mV rising 0.233 mV/K) and the drain unit
+drawn, the extracted core gives 2.173, 5.520 and 1.313 mV, and khomet_core signs off.
 
 Runs
 ----
@@ -34,3 +36,5 @@ Runs
   12.315 mV, estimated loads.
 - ``signoff sim signoff/khomet_core.toml conv_linear`` at each corner on a copy of commit
   c6c6d45 with the staircase stimuli, rig and khomet/stimuli.py of commit c246c19.
+- ``signoff run signoff/khomet_core.toml`` in ``.ci/run`` from a clean clone of commit 8028cb4:
+  2.173, 5.520 and 1.313 mV at tt, slow_cold and fast_hot, SIGNOFF PASS.

@@ -29,38 +29,40 @@ the sign-off corners leave out), and one note for each design failure met on the
 
 ## Results
 
-The figures come from `signoff run signoff/khomet.toml` at commit 07d4e3b, on the schematic
-with junction areas and estimated wire loads; nothing is extracted yet. The hold_level figure and
-the rows from ls_flip_slow_cold down come from `signoff sim` of their benches at commit 6d8ebf2,
-where the held sample is read as B's node charge (Design review, case R5). Limits are the
+Every figure below comes from `.ci/run` on a clean clone of commit 8028cb4, which ran
+`signoff run` on signoff/khomet.toml and signoff/khomet_core.toml. In both, the core (th_inv,
+cap_array, ref_gen and out_pmos) is simulated as its extracted layout, capacitance only, and the
+level shifters and the line switch as schematics with estimated wire loads. khomet_core ended
+SIGNOFF PASS, with DRC clean, LVS matched and its two faults caught by LVS. Limits are the
 specification's, except the project's own rows from line_history down. Rows not met are on
 signoff/pending with their reasons.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| gamma_conversion | at most 12.5 mV | 116.2 mV | 98.5 mV | 143.2 mV | missed, pending (attempt 1) |
-| gamma_conversion_typical | at most 6.25 mV at tt | 116.2 mV | | | missed, pending (attempt 1) |
-| swing | at least 1.6 V | 1.671 V | 1.639 V | 1.693 V | met |
-| linearity | at most 12.5 mV, extracted core | 4.2 mV | 12.3 mV | 11.1 mV | met on the schematic; the extracted core is pending |
-| hold_level | at most 3 mV at fast_hot | | | 0.63 mV | met |
-| hold_line | at most 3 mV at fast_hot | | | 0.023 mV | met |
-| threshold compensation goal | at most 30 mV from typical | 1.921 V | 1.933 V | 1.912 V | met, 12.9 mV (mid-code level at 3.3 V, 27 C, each process) |
-| threshold_mismatch | sigma at most 8 mV | 2.05 mV | | | met, 20 samples |
-| power | at most 16 uW per column | 9.79 uW | | | met (3.80 uW of it logic, from OpenSTA) |
+| gamma_conversion | at most 12.5 mV | 30.2 mV | 25.4 mV | 38.6 mV | missed, pending after three recorded attempts |
+| gamma_conversion_typical | at most 6.25 mV at tt | 30.2 mV | | | missed, pending after three recorded attempts |
+| swing | at least 1.6 V | 1.647 V | 1.621 V | 1.657 V | met |
+| linearity (both configurations) | at most 12.5 mV, extracted core | 2.17 mV | 5.52 mV | 1.31 mV | met |
+| hold_level | at most 3 mV at fast_hot | | | 0.57 mV | met |
+| hold_line | at most 3 mV at fast_hot | | | 0.027 mV | met |
+| threshold compensation goal | at most 30 mV from typical | 1.8499 V | 1.8528 V | 1.8469 V | met, 3.0 mV (mid-code level at 3.3 V, 27 C, each process) |
+| threshold_mismatch | sigma at most 8 mV | 1.60 mV | | | met, 20 samples |
+| power | at most 16 uW per column | 9.96 uW | | | met, logic included |
 | model_agreement | at most 3 mV | | | | pending, no error model yet |
 | logic_bench | 0 failures | 0 | | | met |
 | logic_reset | 0 unknowns | 0 | | | met |
 | flow rows | no violation, no negative slack | | | | pending, no flow yet |
-| line_history | at most 2 mV | 0.26 mV | 0.25 mV | 0.27 mV | met |
+| line_history | at most 2 mV | 0.40 mV | 0.43 mV | 0.39 mV | met |
+| tm1_headroom | at least 0.12 V at ff, 85 C, vdd 3.0 V | | | 0.278 V | met |
 | ls_flip_slow_cold | at most 24 ns | | 2.51 ns | | met |
 | ls_flip_crossing | at most 24 ns at ss, 3.6 V, vddl 1.08 V, -20 C | | 2.22 ns | | met |
 | tgate_ron | at most 2.85 kOhm | 971 Ohm | 1353 Ohm | 762 Ohm | met |
 | tgate_leakage | at most 1.7 nA at fast_hot | | | 24 pA | met |
-| linearity_mismatch | at most 12.5 mV in each of 5 samples at tt | 3.3 to 7.8 mV | | | met |
+| linearity_mismatch | at most 12.5 mV in each of 5 samples at tt | 1.48 to 6.27 mV | | | met |
 
-The linear transfer at the typical corner, from the same bench alone
-(`signoff sim signoff/khomet.toml conv_linear --corner tt`), gives an endpoint INL of 4.245 mV
-(code 219) and a swing of 1.773 V, the same as in the whole run.
+The crossings that the three corners leave out were run once outside CI (Crossings). At
+ff, 85 C and vdd 3.0 V the linear INL is 15.4 mV on the schematic, which is listed on
+signoff/pending.
 
 ## Set-up
 
@@ -75,7 +77,8 @@ make test
 ```
 
 Both need the tools of the machine image (ngspice, Verilator, Icarus, Yosys, OpenSTA and
-signoff) and the IHP SG13G2 kit under `$PDK_ROOT`. `make test` puts the Python packages of
+signoff), the IHP SG13G2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`, a Python with the klayout
+module, which draws the core into build/layout/core.gds (`make layout`, part of `make build`). `make test` puts the Python packages of
 requirements.txt into a venv under build/. `.ci/run` installs the system packages, checks for
 the tools, builds, tests and runs the whole sign-off.
 
@@ -83,12 +86,14 @@ One bench at one corner runs with `make BENCH CORNER=NAME`, for example `make ho
 CORNER=fast_hot`. Benches: conv_gamma, conv_linear, hold, thresh, power, ls_flip, tgate_ron;
 `make logic` runs the logic bench and `make gatesim` the logic benches on the synthesised
 netlist. `make stimuli` rewrites the committed bench stimuli in benches/stimuli/ from
-khomet/stimuli.py.
+khomet/stimuli.py, and `make layout-png` redraws doc/images/core_layout.png from the GDS.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification over the
 corners and mismatch (`signoff help`). `make signoff` runs it whole on signoff/khomet.toml, whose
-limits come unchanged from the locked copy in signoff/khomet.limits.toml. Its last line is the
+limits come unchanged from the locked copy in signoff/khomet.limits.toml. signoff/khomet_core.toml
+judges the drawn core alone (DRC, LVS, extraction and linearity), with the locked
+signoff/khomet_core.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on signoff/pending, the one list of rows not yet met and parts not yet built, which CI prints.
