@@ -13,6 +13,7 @@ STDCELL_DIR ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYP  ?= $(STDCELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_MODELS := $(STDCELL_DIR)/verilog/sg13g2_stdcell.v $(STDCELL_DIR)/verilog/sg13g2_udp.v
 NGSPICE_SHIM_SRC ?= /usr/local/share/ngspice/scripts/src
+export FLOW_HOME ?= /opt/orfs/flow
 
 BUILD_DIR := build
 RTL_CTRL  := rtl/khomet_clock_gate.sv rtl/khomet_ctrl.sv
@@ -29,7 +30,7 @@ STIMULI   := $(wildcard benches/stimuli/*)
 BENCHES := conv_gamma conv_linear hold thresh power ls_flip tgate_ron
 VENV := $(BUILD_DIR)/venv
 
-.PHONY: all build stimuli cosim synth layout layout-png main logic gatesim test signoff $(BENCHES) clean
+.PHONY: all build stimuli cosim synth layout layout-png main logic gatesim flow test signoff $(BENCHES) clean
 
 all: build
 
@@ -113,6 +114,11 @@ gatesim: $(SYNTH_NET)
 	@grep -h "_RESULT" $(GATESIM_DIR)/logic_run.log $(GATESIM_DIR)/reset_run.log
 	@grep -q "^TB_RESULT failures=0 " $(GATESIM_DIR)/logic_run.log
 	@grep -q "^RESET_RESULT unknowns=0 " $(GATESIM_DIR)/reset_run.log
+
+# the controller through the stock OpenROAD flow at $(FLOW_HOME), its corner slacks and the
+# logic benches on the routed netlist; files in build/flow
+flow:
+	$(PYTHON) scripts/flow.py
 
 # Python packages of the tests and scripts, in a project venv
 $(VENV)/bin/python: requirements.txt

@@ -51,7 +51,7 @@ signoff/pending with their reasons.
 | model_agreement | at most 3 mV | | | | pending, no error model yet |
 | logic_bench | 0 failures | 0 | | | met |
 | logic_reset | 0 unknowns | 0 | | | met |
-| flow rows | no violation, no negative slack | | | | pending, no flow yet |
+| flow rows | no violation, no negative slack | | | | met in signoff sim of the flow bench, not yet in a CI run: no route violation, setup and hold slack 17.47 and 0.44 ns at the slow corner, 18.48 and 0.19 ns at the fast one |
 | line_history | at most 2 mV | 0.40 mV | 0.43 mV | 0.39 mV | met |
 | tm1_headroom | at least 0.12 V at ff, 85 C, vdd 3.0 V | | | 0.278 V | met |
 | ls_flip_slow_cold | at most 24 ns | | 2.51 ns | | met |
@@ -76,17 +76,21 @@ make main
 make test
 ```
 
-Both need the tools of the machine image (ngspice, Verilator, Icarus, Yosys, OpenSTA and
-signoff), the IHP SG13G2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`, a Python with the klayout
-module, which draws the core into build/layout/core.gds (`make layout`, part of `make build`). `make test` puts the Python packages of
+Both need the tools of the machine image (ngspice, Verilator, Icarus, Yosys, OpenSTA, OpenROAD,
+KLayout and signoff), the stock OpenROAD flow scripts under `$FLOW_HOME` (by default
+/opt/orfs/flow), the IHP SG13G2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`, a Python with the
+klayout module, which draws the core into build/layout/core.gds (`make layout`, part of `make build`). `make test` puts the Python packages of
 requirements.txt into a venv under build/. `.ci/run` installs the system packages, checks for
 the tools, builds, tests and runs the whole sign-off.
 
 One bench at one corner runs with `make BENCH CORNER=NAME`, for example `make hold
 CORNER=fast_hot`. Benches: conv_gamma, conv_linear, hold, thresh, power, ls_flip, tgate_ron;
 `make logic` runs the logic bench and `make gatesim` the logic benches on the synthesised
-netlist. `make stimuli` rewrites the committed bench stimuli in benches/stimuli/ from
-khomet/stimuli.py, and `make layout-png` redraws doc/images/core_layout.png from the GDS.
+netlist. `make flow` takes the controller through the stock OpenROAD flow with the project's
+flow/config.mk and SDC, times the routed layout at the slow and fast corners, and runs the logic
+benches on the routed netlist, in about two and a half minutes. `make stimuli` rewrites the
+committed bench stimuli in benches/stimuli/ from khomet/stimuli.py, and `make layout-png` redraws
+doc/images/core_layout.png from the GDS.
 
 ## Sign-off
 
