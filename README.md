@@ -87,6 +87,11 @@ CORNER=fast_hot`. Benches: conv_gamma, conv_linear, hold, thresh, power, ls_flip
 `make logic` runs the logic bench and `make gatesim` the logic benches on the synthesised
 netlist. `make stimuli` rewrites the committed bench stimuli in benches/stimuli/ from
 khomet/stimuli.py, and `make layout-png` redraws doc/images/core_layout.png from the GDS.
+`make plots` draws the datasheet's other plots into doc/images/ with scripts/plots.py. The
+transfer and the INL and DNL plots take the error model's records in doc/records/ and the spec
+folder of a whole sign-off (PLOT_RECORDS and PLOT_SPEC). The settling plot reruns one conv_gamma
+run at tt for its line waveforms, which takes about 7 minutes for signoff's run and 4 for the
+rerun, or only the rerun when PLOT_RUN names an existing run folder.
 
 ## Sign-off
 
