@@ -91,6 +91,11 @@ flow/config.mk and SDC, times the routed layout at the slow and fast corners, an
 benches on the routed netlist, in about two and a half minutes. `make stimuli` rewrites the
 committed bench stimuli in benches/stimuli/ from khomet/stimuli.py, and `make layout-png` redraws
 doc/images/core_layout.png from the GDS.
+`make plots` draws the datasheet's other plots into doc/images/ with scripts/plots.py. The
+transfer and the INL and DNL plots take the error model's records in doc/records/ and the spec
+folder of a whole sign-off (PLOT_RECORDS and PLOT_SPEC). The settling plot reruns one conv_gamma
+run at tt for its line waveforms, which takes about 7 minutes for signoff's run and 4 for the
+rerun, or only the rerun when PLOT_RUN names an existing run folder.
 
 ## Sign-off
 
