@@ -39,7 +39,7 @@ PLOT_CORNERS := tt slow_cold fast_hot
 MODEL_RECORDS := $(foreach law,gamma linear,$(foreach corner,$(PLOT_CORNERS),$(PLOT_RECORDS)/model_$(law)_$(corner).csv))
 SIGNOFF_POINTS := $(foreach bench,conv_gamma conv_linear,$(foreach corner,$(PLOT_CORNERS),$(PLOT_SPEC)/$(bench)/$(corner)/post.log))
 
-.PHONY: all build stimuli cosim synth layout layout-png plots main logic gatesim flow test signoff $(BENCHES) clean
+.PHONY: all build stimuli cosim synth layout layout-png plots tables main logic gatesim flow test signoff $(BENCHES) clean
 
 all: build
 
@@ -119,6 +119,15 @@ $(PLOT_DIR)/signoff/spec/conv_gamma/tt/post.log: $(COSIM_SO) $(CORE_GDS) $(CONFI
   benches/conv_gamma.sp benches/conversion.inc benches/rig.inc benches/eight_columns.inc benches/levels.py $(STIMULI)
 	$(SIGNOFF) sim $(CONFIG) conv_gamma --corner tt --out $(PLOT_DIR)/signoff || true
 	grep -q "^code_255_line_v" $@
+
+# the rows tables in doc/datasheet.rst and README.md are generated and committed; TABLE_RUN names the run
+TABLE_SPEC ?= $(BUILD_DIR)/signoff/khomet/spec
+TABLE_CORE_SPEC ?= $(BUILD_DIR)/signoff/khomet_core/spec
+TABLE_RUN ?=
+
+tables:
+	$(PYTHON) scripts/datasheet_tables.py --run "$(TABLE_RUN)" --spec $(TABLE_SPEC) --core-spec $(TABLE_CORE_SPEC) \
+	  --config $(CONFIG)
 
 # main job: one eight-column conversion at the typical corner
 # signoff sim exits 1 on the gamma rows, which are pending, so the recipe checks the levels instead
