@@ -46,6 +46,12 @@ class Staircase:
     def pedestal_on(self, clock):
         return 1 if timing.RAMP_STEPS <= clock < timing.LINE_CLOCKS - 1 else 0
 
+    def pedestal_at(self, celsius):
+        return self.pedestal * (1 + self.pedestal_tc * (celsius - 27.0))
+
+    def drain_at(self, celsius):
+        return self.drain * (1 + ABSOLUTE_TC * (celsius - 27.0))
+
 
 GAMMA = Staircase(gamma=2.2, pedestal=0.137, span=0.76, drain=1.1)
 LINEAR = Staircase(gamma=1.0, pedestal=0.049, pedestal_tc=4.76e-3, span=0.74)
@@ -161,6 +167,7 @@ STIMULI = {
     "conv_gamma": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (1, 293), _LEVELS),
     "conv_linear": Stimulus(LINEAR, (HISTORY, LINEAR_CODES), (1, 293), _LEVELS),
     "power": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (2, 1), _POWER),
+    "model_gamma": Stimulus(GAMMA, (GAMMA_CODES,), (0, 293), {"t_level": (0, 292, 40.0)}),
     "thresh": Stimulus(LINEAR, ((128,) * 8, (128,) * 8), (1, 293), _LEVELS),
     "hold": Stimulus(LINEAR, ((0, 128, 255, 0, 128, 255, 0, 255),), (0, 294),
                      {"t_held_from": (0, 255, 60.0), "t_held_to": (0, 255, 22060.0),

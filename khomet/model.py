@@ -1,0 +1,338 @@
+"""Error model of one Khomet column, term by term, from its block benches at one corner."""
+
+import dataclasses
+
+import numpy as np
+from scipy import interpolate, optimize
+
+from . import blocks, lag, measure, stimuli, timing
+
+LSB = 1.6 / 256
+CODES = np.arange(timing.RAMP_STEPS)
+SAMPLE = 0.5
+
+
+class ModelError(ValueError):
+    pass
+
+
+# TM1
+
+REFERENCE_CURRENT = 1e-8
+SOURCE_RANGE = (0.2, 0.9)
+DRIVES = np.arange(-5.0, 8.01, 0.25)
+
+
+@dataclasses.dataclass(frozen=True)
+class Tm1:
+    """TM1 as metering sees it, from its sweep.
+
+    S follows the pinch-off P(g) of the gate, less ut q, where q is TM1's drive in thermal voltages.
+    P(g) is the source level at which TM1 carries the reference current; its curvature is the body
+    effect. The current is a function of q at each source level, in units of C_S ut per clock, so
+    that in weak inversion, where it is exp(q) times a constant, 1 / current grows one unit a clock
+    (the lag law). The drain's fall lowers P by dibl volts for each volt.
+    """
+
+    gates: np.ndarray
+    sources: np.ndarray
+    levels: np.ndarray
+    log_currents: np.ndarray
+    ut: float
+    dibl: float
+
+    def pinch_off(self, gate):
+        return interpolate.PchipInterpolator(self.gates, self.sources, extrapolate=True)(gate)
+
+    def current(self, q, level):
+        """Current at drive q with S at level: weak inversion below the table, its last slope above."""
+        q = np.asarray(q, dtype=float)
+        row = np.interp(level, self.levels, np.arange(len(self.levels)))
+        lower = int(min(np.floor(row), len(self.levels) - 2))
+        share = row - lower
+        table = (1 - share) * self.log_currents[lower] + share * self.log_currents[lower + 1]
+        top_slope = (table[-1] - table[-2]) / (DRIVES[-1] - DRIVES[-2])
+        inside = np.interp(q, DRIVES, table)
+        below = table[0] + (q - DRIVES[0])
+        above = table[-1] + top_slope * (q - DRIVES[-1])
+        return np.exp(np.where(q < DRIVES[0], below, np.where(q > DRIVES[-1], np.minimum(above, 300.0), inside)))
+
+
+def tm1_law(gate, source, high, low, celsius, c_s, drain_span):
+    """TM1's pinch-off, current and drain term from its sweep at the highest and lowest drain."""
+    ut = lag.thermal_voltage(celsius)
+    levels = np.unique(np.round(source, 6))
+    gates = []
+    for level in levels:
+        curve = np.isclose(source, level) & (high > REFERENCE_CURRENT / 100) & (high < REFERENCE_CURRENT * 100)
+        log_current = np.log(high[curve])
+        if curve.sum() < 5 or np.any(np.diff(log_current) <= 0):
+            raise ModelError(f"TM1's current does not rise with its gate about the reference current at S = {level} V")
+        gates.append(np.interp(np.log(REFERENCE_CURRENT), log_current, gate[curve]))
+    gates = np.array(gates)
+    if np.any(np.diff(gates) <= 0):
+        raise ModelError("TM1's gate at the reference current does not rise with S")
+    pinch_off = interpolate.PchipInterpolator(gates, levels)
+
+    # the current against q at each source level in the metering range
+    clocks = timing.CLOCK_NS * 1e-9 / (c_s * ut)
+    metering = levels[(levels >= SOURCE_RANGE[0]) & (levels <= SOURCE_RANGE[1])]
+    rows = []
+    for level in metering:
+        curve = np.isclose(source, level) & (gate > gates[0]) & (gate < gates[-1]) & (high > 100 * high.min())
+        q = (pinch_off(gate[curve]) - level) / ut
+        if q.min() > DRIVES[0] or q.max() < DRIVES[-1]:
+            raise ModelError(f"TM1's sweep at S = {level} V does not span drives {DRIVES[0]} to {DRIVES[-1]}")
+        rows.append(np.interp(DRIVES, q, np.log(high[curve] * clocks)))
+
+    # drain-induced barrier lowering, where the current is between 1 nA and 1 uA
+    middle = (source >= SOURCE_RANGE[0]) & (high > 1e-9) & (high < 1e-6)
+    dibl = ut * float(np.median(np.log(high[middle] / low[middle]))) / drain_span
+    return Tm1(gates, levels, metering, np.array(rows), ut, dibl)
+
+
+class _Level:
+    """Stands for TM1 at one source level, for lag._Flow."""
+
+    def __init__(self, law, level):
+        self.law, self.level = law, level
+
+    def current(self, q):
+        return self.law.current(q, self.level)
+
+
+class Meter:
+    """q after a time of metering, from flows at each source level of the table, blended at S."""
+
+    def __init__(self, law, drain_current=0.0):
+        self.law = law
+        self.flows = [lag._Flow(_Level(law, level), drain_current) for level in law.levels]
+
+    def advance(self, q, clocks, source):
+        row = np.interp(source, self.law.levels, np.arange(len(self.law.levels)))
+        lower = int(min(np.floor(row), len(self.law.levels) - 2))
+        share = row - lower
+        return (1 - share) * self.flows[lower].advance(q, clocks) + share * self.flows[lower + 1].advance(q, clocks)
+
+
+def start_state(law, rise, interval, level, pedestal_step):
+    """TM1's drive q at the ramp's start.
+
+    rise is S's rise over the last interval (in clocks) of the spill on the pedestal, with S near
+    level, which fixes q there whatever TM1's threshold. The pedestal then falls by pedestal_step in
+    pinch-off, and one clock passes at rest before the first step.
+    """
+    meter = Meter(law)
+    if rise <= 0:
+        raise ModelError(f"S must still rise at the end of the spill, not by {rise * 1e3:.3f} mV")
+    target = rise / law.ut
+    q = optimize.brentq(lambda q: q - meter.advance(q, interval, level) - target, -38.0, 110.0)
+    q = meter.advance(q, interval, level)
+    q -= pedestal_step / law.ut
+    return float(meter.advance(q, 1.0, level))
+
+
+def held_source(law, levels, rest, q, start, drain_s, gain):
+    """S at the hold of every code: each step raises q by its pinch-off over ut and metering lowers
+    it, while T's fall, gain times the rise of S and the drain, lowers the pinch-off by dibl."""
+    meter = Meter(law, drain_s / (timing.RAMP_STEPS * law.ut) if drain_s else 0.0)
+    held, drives = np.empty(len(levels)), np.empty(len(levels))
+    before, lowered, source = rest, 0.0, start
+    for code, level in enumerate(levels):
+        q += (law.pinch_off(level) - law.pinch_off(before)) / law.ut
+        drives[code] = meter.advance(q, SAMPLE, source)
+        held[code] = law.pinch_off(level) - lowered - law.ut * drives[code]
+        q = meter.advance(q, 1.0, source)
+        source = held[code]
+        fall = law.dibl * gain * (held[code] - start + drain_s * (code + SAMPLE) / timing.RAMP_STEPS)
+        q -= (fall - lowered) / law.ut
+        lowered = fall
+        before = level
+    return held, drives
+
+
+def metering_current(law, drives, held, c_s):
+    """TM1's current at the hold, in amperes."""
+    return np.array([law.current(q, source) for q, source in zip(drives, held)]) * c_s * law.ut / (timing.CLOCK_NS * 1e-9)
+
+
+# charge and the chain to the line
+
+def t_drop(held, start, drain, caps):
+    """T's fall at the hold: the charge metered into C_S and the drain unit, over C_T."""
+    c_s, c_drain, c_t = caps[:3]
+    drained = drain * (CODES[:len(held)] + SAMPLE) / timing.RAMP_STEPS
+    return (c_s * (held - start) + c_drain * drained) / c_t
+
+
+def clamp(table, current):
+    """B at the hold: the clamp through TMR carries TM1's current, as CO passes it on, at its static level."""
+    levels, currents = table
+    order = np.argsort(currents)
+    return np.interp(np.log(current), np.log(currents[order]), levels[order])
+
+
+def clamp_weight(caps):
+    """Share of B's level at the hold that stays on B after the restore: what CO does not hold, and
+    T's own capacitance, which moves with B while T floats."""
+    _, _, c_t, c_co, c_b = caps
+    alpha = c_co / (c_co + c_b)
+    return (1 - alpha) + alpha * (c_t - c_co) / c_t
+
+
+def chain_part(chain, values, drop, caps):
+    return interpolate.CubicSpline(chain.drop(caps), values)(drop)
+
+
+def restore(chain, drop, caps):
+    """B after the restore of T, at the chain bench's own level of B at the hold: the clamp's level,
+    the share CO over CO + C_B of T's step, and the injection of the switches between."""
+    weight = clamp_weight(caps)
+    return chain_part(chain, chain.b_restored - weight * (chain.b_prehold - np.mean(chain.b_prehold)), drop, caps)
+
+
+def clamp_shift(chain, held_clamp, caps):
+    """B after the restore moves with B's level at the hold, which follows TM1's current there."""
+    return clamp_weight(caps) * (held_clamp - np.mean(chain.b_prehold))
+
+
+def coupling(chain, drop, caps):
+    """B's move while TM2 meters the line: its gate coupling and the leakage at B."""
+    return chain_part(chain, chain.b_end - chain.b_restored, drop, caps)
+
+
+def output(chain, drop, caps):
+    """The line above B at the end of the drive window: TM2's threshold and its metering lag."""
+    return chain_part(chain, chain.line - chain.b_end, drop, caps)
+
+
+# figures
+
+def endpoint_errors(levels, line):
+    return np.array(measure.endpoint_errors(list(levels), list(line)))
+
+
+def dnl(errors):
+    return np.concatenate([[0.0], np.diff(errors)]) / LSB
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """The model's parameters at one corner, every one from a block bench."""
+
+    celsius: float
+    law: Tm1
+    caps: tuple
+    spill: dict
+    chain: blocks.Chain
+    clamp: tuple
+    spill_interval: float = 0.95
+
+
+@dataclasses.dataclass(frozen=True)
+class Record:
+    levels: np.ndarray
+    line: np.ndarray
+    errors: np.ndarray
+    terms: dict
+
+
+STAIRCASES = {"gamma": stimuli.GAMMA, "linear": stimuli.LINEAR}
+
+
+def straight(law, stair):
+    """TM1 with its pinch-off a straight line over the staircase, to show the body effect alone."""
+    ends = np.array([stair.r0, stair.step(CODES[-1])])
+    slope = np.diff(law.pinch_off(ends))[0] / np.diff(ends)[0]
+    return dataclasses.replace(law, sources=law.pinch_off(ends[0]) + slope * (law.gates - ends[0]))
+
+
+def metered_drop(corner, stair, law):
+    """T's fall at each code's hold, with TM1's drive and S there."""
+    spill, spill_end, _ = corner.spill[stair_name(stair)]
+    pedestal_step = law.pinch_off(stair.r0 + stair.pedestal_at(corner.celsius)) - law.pinch_off(stair.r0)
+    q = start_state(law, spill_end - spill, corner.spill_interval, spill_end, pedestal_step)
+    start = law.pinch_off(stair.r0) - law.ut * q
+    c_s, c_drain, c_t = corner.caps[:3]
+    drain = stair.drain_at(corner.celsius)
+    levels = np.array([stair.step(code) for code in CODES])
+    held, drives = held_source(law, levels, stair.r0, q, start, drain * c_drain / c_s, c_s / c_t)
+    return t_drop(held, start, drain, corner.caps), drives, held
+
+
+def stair_name(stair):
+    return next(name for name, known in STAIRCASES.items() if known == stair)
+
+
+def convert(corner, name):
+    """Line level of every code of a staircase, with the error of each term."""
+    stair = STAIRCASES[name]
+    levels = np.array([stair.step(code) for code in CODES])
+    drop, drives, held = metered_drop(corner, stair, corner.law)
+    c_s, c_t, c_co = corner.caps[0], corner.caps[2], corner.caps[3]
+    held_clamp = clamp(corner.clamp, metering_current(corner.law, drives, held, c_s) * c_co / c_t)
+    parts = {"restore": restore(corner.chain, drop, corner.caps),
+             "clamp": clamp_shift(corner.chain, held_clamp, corner.caps),
+             "coupling": coupling(corner.chain, drop, corner.caps),
+             "output": output(corner.chain, drop, corner.caps)}
+    line = sum(parts.values())
+
+    # each term's share of the error; the chain's parts less their straight-line gain from T's fall
+    gains = {part: chain_gain(corner, values) for part, values in chain_values(corner.chain).items()}
+    lag = sum(gains.values()) * endpoint_errors(levels, drop)
+    unbent = metered_drop(corner, stair, straight(corner.law, stair))[0]
+    flat = metered_drop(corner, stair, dataclasses.replace(corner.law, dibl=0.0))[0]
+    terms = {"lag": lag,
+             "body": lag - sum(gains.values()) * endpoint_errors(levels, unbent),
+             "dibl": lag - sum(gains.values()) * endpoint_errors(levels, flat),
+             "restore": endpoint_errors(levels, parts["restore"]) - gains["restore"] * endpoint_errors(levels, drop),
+             "clamp": endpoint_errors(levels, parts["clamp"]),
+             "coupling": endpoint_errors(levels, parts["coupling"]) - gains["coupling"] * endpoint_errors(levels, drop),
+             "output": endpoint_errors(levels, parts["output"]) - gains["output"] * endpoint_errors(levels, drop)}
+    return Record(levels, line, endpoint_errors(levels, line), terms)
+
+
+def chain_values(chain):
+    return {"restore": chain.b_restored, "coupling": chain.b_end - chain.b_restored, "output": chain.line - chain.b_end}
+
+
+def chain_gain(corner, values):
+    """Straight-line gain of a part of the chain against T's fall, over the chain bench's columns."""
+    return float(np.polyfit(corner.chain.drop(corner.caps), values, 1)[0])
+
+
+def line_noise(corner, at_s, at_co, at_line):
+    """Line noise from S's noise as TM1 meters, CO's as TR opens, and the line's as TM2 meters, the
+    first two carried to the line by the chain's gain from T's fall."""
+    c_s, c_t = corner.caps[0], corner.caps[2]
+    gain = sum(chain_gain(corner, values) for values in chain_values(corner.chain).values())
+    return float(np.sqrt((gain * c_s / c_t * at_s) ** 2 + (gain * at_co) ** 2 + at_line**2))
+
+
+def injection(corner, vs):
+    """Constant offsets of the switches, at the node they reach: TR opening on T, and TH with TBH at the hold on B."""
+    chain = corner.chain
+    return {"tr_on_t": float(np.mean(chain.t_start) - vs), "hold_on_b": float(np.mean(chain.b_held - chain.b_prehold))}
+
+
+TERMS = ["lag", "body", "dibl", "restore", "clamp", "coupling", "output"]
+
+
+def budget_text(records, offsets, noise, mismatch):
+    """The error budget: each term's worst share of the endpoint-corrected error, by staircase, in mV."""
+    rows = ["staircase,term,worst_mv"]
+    for name, record in records.items():
+        rows += [f"{name},{term},{worst(record.terms[term]) * 1e3:.3f}" for term in TERMS]
+        rows.append(f"{name},total,{worst(record.errors) * 1e3:.3f}")
+    rows += [f"offset,{name},{value * 1e3:.3f}" for name, value in offsets.items()]
+    rows += [f"noise,line_rms_uv,{noise * 1e6:.2f}", f"mismatch,line_sigma_mv,{mismatch * 1e3:.3f}"]
+    return "\n".join(rows) + "\n"
+
+
+def worst(errors):
+    return float(measure.worst(list(errors)))
+
+
+def agreement(ours, theirs):
+    """How far the model's worst error is from the transistors' worst, in size."""
+    return abs(abs(worst(ours)) - abs(worst(theirs)))

@@ -1,0 +1,179 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from khomet import blocks, lag, measure, model, stimuli, timing
+
+UT = lag.thermal_voltage(27.0)
+C_S = 6e-12
+
+
+def weak_law(slope=1.3, specific=0.05, dibl=0.0):
+    """TM1 in weak inversion alone: pinch-off (g - 0.5) / slope, current specific exp(q) in clocks."""
+    gates = np.linspace(0.2, 2.2, 41)
+    levels = np.array([0.2, 0.5, 0.8])
+    rows = np.tile(model.DRIVES + np.log(specific), (len(levels), 1))
+    return model.Tm1(gates, (gates - 0.5) / slope, levels, rows, UT, dibl)
+
+
+def synthetic_sweep(slope=1.3, threshold=0.5, i_ref=1e-8):
+    """A sweep in the shape benches/model/tm1.sp writes, from a weak-inversion device."""
+    gate, source = np.meshgrid(np.arange(0.2, 2.2001, 0.005), np.arange(0.0, 1.2001, 0.05))
+    gate, source = gate.ravel(), source.ravel()
+    current = i_ref * np.exp(((gate - threshold) / slope - source) / UT) + 1e-14
+    return gate, source, current, current * 0.96
+
+
+# TM1
+
+def test_sweep_gives_pinch_off_and_current_in_clocks():
+    gate, source, high, low = synthetic_sweep()
+    law = model.tm1_law(gate, source, high, low, 27.0, C_S, 1.7)
+    assert law.pinch_off(1.15) == pytest.approx(0.5, abs=1e-3)
+    # at q = 0 the current is the reference current, counted in C_S ut per clock
+    assert law.current(0.0, 0.4) == pytest.approx(1e-8 * timing.CLOCK_NS * 1e-9 / (C_S * UT), rel=0.02)
+    assert law.current(-2.0, 0.4) / law.current(0.0, 0.4) == pytest.approx(np.exp(-2.0), rel=0.02)
+    assert law.dibl == pytest.approx(UT * -np.log(0.96) / 1.7, rel=1e-3)
+
+
+def test_sweep_that_never_reaches_the_reference_current_fails():
+    gate, source, high, low = synthetic_sweep()
+    with pytest.raises(model.ModelError):
+        model.tm1_law(gate, source, high * 1e-6, low * 1e-6, 27.0, C_S, 1.7)
+
+
+def test_linear_staircase_with_a_constant_lag_has_no_inl():
+    law = weak_law()
+    levels = np.array([stimuli.LINEAR.step(code) for code in model.CODES])
+    step = (law.pinch_off(levels[1]) - law.pinch_off(levels[0])) / UT
+    steady = 0.05 / (1 - np.exp(-step))
+    held, _ = model.held_source(law, levels, levels[0] - (levels[1] - levels[0]), -np.log(steady), 0.2, 0.0, 3.0)
+    assert np.abs(model.endpoint_errors(levels, held)).max() < 1e-5
+
+
+def test_weak_inversion_lag_follows_its_closed_form():
+    law = weak_law()
+    levels = np.array([stimuli.GAMMA.step(code) for code in model.CODES])
+    rest, start = stimuli.GAMMA.r0, 20.0
+    held, _ = model.held_source(law, levels, rest, -np.log(start), 0.2, 0.0, 3.0)
+
+    # u = exp(-q) grows by specific a clock, and each step multiplies it by exp(-step / ut)
+    expected, u, before = [], start, rest
+    for level in levels:
+        u *= np.exp(-(law.pinch_off(level) - law.pinch_off(before)) / UT)
+        expected.append(law.pinch_off(level) + UT * np.log(u + 0.05 * model.SAMPLE))
+        u += 0.05
+        before = level
+    assert held == pytest.approx(np.array(expected), abs=1e-5)
+
+
+def test_drain_induced_lowering_takes_s_down_with_t():
+    levels = np.array([stimuli.LINEAR.step(code) for code in model.CODES])
+    plain, _ = model.held_source(weak_law(), levels, 0.8, 0.0, 0.2, 0.0, 3.0)
+    lowered, _ = model.held_source(weak_law(dibl=1e-3), levels, 0.8, 0.0, 0.2, 0.0, 3.0)
+    fall = 3.0 * (plain[-1] - 0.2)
+    assert plain[-1] - lowered[-1] == pytest.approx(1e-3 * fall, rel=0.05)
+
+
+def test_start_state_from_the_rise_at_the_end_of_the_spill():
+    law = weak_law()
+    # u is 0.5 at the start of the last spill clock and 0.55 at its end, so S rises by ut ln(1.1);
+    # one clock at rest takes it to 0.6
+    q = model.start_state(law, UT * np.log(1.1), 1.0, 0.3, 0.0)
+    assert np.exp(-q) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_start_state_without_a_rise_fails():
+    with pytest.raises(model.ModelError):
+        model.start_state(weak_law(), -1e-4, 1.0, 0.3, 0.0)
+
+
+# figures
+
+def test_dnl_in_lsb_of_the_step_errors():
+    errors = np.array([0.0, model.LSB, model.LSB, -model.LSB])
+    assert model.dnl(errors) == pytest.approx([0.0, 1.0, 0.0, -2.0])
+
+
+@pytest.mark.parametrize("ours, theirs, expected", [([0, 0.030, -0.010], [0, -0.025, 0.02], 0.005),
+                                                    ([0, -0.025, 0.02], [0, 0.030, -0.010], 0.005)])
+def test_agreement_compares_the_worst_errors_in_both_orders(ours, theirs, expected):
+    assert model.agreement(np.array(ours), np.array(theirs)) == pytest.approx(expected)
+
+
+def test_clamp_level_follows_its_current():
+    table = (np.array([0.1, 0.2, 0.3]), np.array([1e-6, 1e-7, 1e-8]))
+    assert model.clamp(table, np.array([1e-7, np.sqrt(1e-7 * 1e-8)])) == pytest.approx([0.2, 0.25])
+
+
+def test_line_noise_adds_the_three_nodes_in_power():
+    chain = dataclasses.replace(chain_of(np.linspace(0, 1.8, 6)), line=np.linspace(1.0, 2.8, 6))
+    corner = model.Corner(27.0, weak_law(), (6e-12, 0.5e-12, 2e-12, 1.96e-12, 0.08e-12), {}, chain, (None, None))
+    gain = 1.0
+    expected = np.sqrt((gain * 3 * 20e-6) ** 2 + (gain * 40e-6) ** 2 + 16e-6**2)
+    assert model.line_noise(corner, 20e-6, 40e-6, 16e-6) == pytest.approx(expected, rel=1e-6)
+
+
+def chain_of(drop):
+    zeros = np.zeros(len(drop))
+    return blocks.Chain(t_start=3.1 + zeros, b_start=0.3 + zeros, t_prehold=3.1 - drop, s_prehold=zeros,
+                        b_prehold=0.3 + zeros, b_held=0.3 + zeros, b_restored=0.3 + drop, b_end=0.3 + drop,
+                        line=1.0 + drop)
+
+
+# block-bench readings
+
+def test_caps_reading_and_its_order():
+    text = "c_s_f = 6.1e-12\nc_drain_f = 5e-13\nc_t_f = 2.05e-12\nc_co_f = 2.0e-12\nc_b_f = 2.08e-12\n"
+    c_s, c_drain, c_t, c_co, c_b = blocks.read_caps(text)
+    assert (c_s, c_drain, c_co) == (6.1e-12, 5e-13, 2.0e-12) and c_b == pytest.approx(0.08e-12)
+    with pytest.raises(measure.MeasureError):
+        blocks.read_caps(text.replace("c_t_f = 2.05e-12\n", ""))
+    with pytest.raises(measure.MeasureError):
+        blocks.read_caps(text.replace("c_co_f = 2.0e-12", "c_co_f = 3.0e-12"))
+    with pytest.raises(measure.MeasureError):
+        blocks.read_caps(text.replace("6.1e-12", "6.1e-1x"))
+
+
+def test_chain_reading_needs_every_column_and_a_rising_line(tmp_path):
+    drop = np.linspace(0.0, 1.8, 4)
+    chain = chain_of(drop)
+    text = "".join(f"{name}{column} = {getattr(chain, name)[column]}\n"
+                   for name in blocks.CHAIN_NODES for column in range(4))
+    read = blocks.read_chain(text, 4)
+    assert read.line == pytest.approx(1.0 + drop)
+    with pytest.raises(measure.MeasureError):
+        blocks.read_chain(text.replace("line3 =", "lime3 ="), 4)
+    falling = text.replace(f"line3 = {chain.line[3]}", "line3 = 0.5")
+    with pytest.raises(measure.MeasureError):
+        blocks.read_chain(falling, 4)
+
+
+def test_chain_drop_counts_the_charge_on_co_not_the_clamp_lift():
+    chain = chain_of(np.array([0.0, 0.5, 1.0]))
+    lifted = dataclasses.replace(chain, t_prehold=chain.t_prehold + 0.1, b_prehold=chain.b_prehold + 0.1)
+    caps = (6e-12, 0.5e-12, 2.0e-12, 2.0e-12, 0.08e-12)
+    assert lifted.drop(caps) == pytest.approx(chain.drop(caps))
+    assert chain.drop(caps) == pytest.approx([0.0, 0.5, 1.0])
+
+
+def test_sweep_and_clamp_files_must_be_whole(tmp_path):
+    garbled = tmp_path / "tm1.dat"
+    garbled.write_text("0.2 0 0.2 -1e-12 0.2 -1e-12\n0.25 0 0.25 x 0.25 -2e-12\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.read_sweep(garbled)
+    with pytest.raises(OSError):
+        blocks.read_sweep(tmp_path / "missing.dat")
+    clamp = tmp_path / "clamp.dat"
+    clamp.write_text("".join(f"{b:.3f} {1e-9 * (1 + b):.4e}\n" for b in np.linspace(0, 0.8, 60)))
+    with pytest.raises(measure.MeasureError):
+        blocks.read_clamp(clamp)
+
+
+def test_spill_reading_needs_both_staircases():
+    text = "".join(f"s_{stair}_{name} = 0.2\n" for stair in ("gamma", "linear")
+                   for name in ("spill_v", "spill_end_v", "start_v"))
+    assert blocks.read_spill(text)["linear"] == [0.2, 0.2, 0.2]
+    with pytest.raises(measure.MeasureError):
+        blocks.read_spill(text.replace("s_linear_start_v", "s_linear_begin_v"))
