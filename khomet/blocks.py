@@ -57,6 +57,8 @@ def spill_include(celsius):
                    t_stop=ramp + SPILL_STEPS)]
     text.append(pulse("vkp1", "kp1_src", 0, "{vdd}", 2.0, 4.0))
     text.append(pulse("vkr", "kr_src", 0, "{vdd}", ramp - 0.5, ramp + SPILL_STEPS + 1))
+    text.append(pulse("vkb", "kb_src", 0, "{vdd}", 2.0, 12.0))
+    text.append(pulse("vkc", "kc_src", 0, "{vdd}", 13.0, ramp + SPILL_STEPS + 1))
     for name, stair in (("gamma", stimuli.GAMMA), ("linear", stimuli.LINEAR)):
         pedestal = stair.pedestal_at(celsius)
         changes = [(ns(ramp - 1), stair.r0)] + [(ns(ramp + code), stair.step(code)) for code in range(SPILL_STEPS)]
@@ -139,9 +141,10 @@ def read_chain(text, columns, source="chain bench", ordered=True):
 
 
 def read_spill(text, source="spill bench"):
-    """S at the last two pedestal clock edges and at the ramp's start, for each staircase."""
-    names = ["spill_v", "spill_end_v", "start_v"]
-    return {stair: measure.parse_values(text, [f"s_{stair}_{name}" for name in names], source)
+    """S at the last two pedestal clock edges and at the ramp's start, and B at the ramp's start,
+    for each staircase."""
+    names = ["s_{}_spill_v", "s_{}_spill_end_v", "s_{}_start_v", "b_{}_start_v"]
+    return {stair: measure.parse_values(text, [name.format(stair) for name in names], source)
             for stair in ("gamma", "linear")}
 
 

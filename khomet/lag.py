@@ -77,19 +77,29 @@ class Law:
 
 
 class _Flow:
-    """q after t clocks, from the integral H(q) of dq over the net current, which falls one a clock."""
+    """q after t clocks, from the integral H(q) of dq over the net current.
 
-    def __init__(self, law, drain_current, top=120.0, points=16000):
+    Above the level where TM1's current equals the drain's, H falls one a clock as q falls toward
+    that level; below it, with a drain larger than TM1's current, H rises one a clock as q rises.
+    """
+
+    def __init__(self, law, drain_current, top=120.0, bottom=-40.0, points=16000):
+        self.rest = None
         if drain_current > 0:
-            rest = optimize.brentq(lambda q: law.current(q) - drain_current, -80.0, top)
-            grid = rest + np.exp(np.linspace(-25.0, np.log(top - rest), points))
+            self.rest = optimize.brentq(lambda q: law.current(q) - drain_current, bottom, top)
+            grid = self.rest + np.exp(np.linspace(-25.0, np.log(top - self.rest), points))
+            under = self.rest - np.exp(np.linspace(-25.0, np.log(self.rest - bottom), points))[::-1]
+            self.under = under
+            self.rising = integrate.cumulative_trapezoid(1.0 / (drain_current - law.current(under)), under, initial=0.0)
         else:
-            grid = np.linspace(-40.0, top, points)
+            grid = np.linspace(bottom, top, points)
         rate = 1.0 / (law.current(grid) - drain_current)
         self.grid = grid
         self.integral = -integrate.cumulative_trapezoid(rate[::-1], -grid[::-1], initial=0.0)[::-1]
 
     def advance(self, q, clocks):
+        if self.rest is not None and np.ndim(q) == 0 and q < self.rest:
+            return np.interp(np.interp(q, self.under, self.rising) + clocks, self.rising, self.under)
         return np.interp(np.interp(q, self.grid, self.integral) - clocks, self.integral, self.grid)
 
 

@@ -21,6 +21,8 @@ class ModelError(ValueError):
 REFERENCE_CURRENT = 1e-8
 SOURCE_RANGE = (0.2, 0.9)
 DRIVES = np.arange(-5.0, 8.01, 0.25)
+LEAST_DRIVE = -1.0
+DIBL_SOURCE = 0.6
 
 
 @dataclasses.dataclass(frozen=True)
@@ -74,19 +76,26 @@ def tm1_law(gate, source, high, low, celsius, c_s, drain_span):
         raise ModelError("TM1's gate at the reference current does not rise with S")
     pinch_off = interpolate.PchipInterpolator(gates, levels)
 
-    # the current against q at each source level in the metering range
+    # the current against q at each source level in the metering range, less the leakage into S
+    # that the lowest gate shows, and in weak inversion below where that leakage hides it
     clocks = timing.CLOCK_NS * 1e-9 / (c_s * ut)
     metering = levels[(levels >= SOURCE_RANGE[0]) & (levels <= SOURCE_RANGE[1])]
     rows = []
     for level in metering:
-        curve = np.isclose(source, level) & (gate > gates[0]) & (gate < gates[-1]) & (high > 100 * high.min())
+        curve = np.isclose(source, level)
+        leakage = high[curve][np.argmin(gate[curve])]
+        own = high - leakage
+        curve &= (gate > gates[0]) & (gate < gates[-1]) & (own > 3 * abs(leakage) + 1e-13)
         q = (pinch_off(gate[curve]) - level) / ut
-        if q.min() > DRIVES[0] or q.max() < DRIVES[-1]:
-            raise ModelError(f"TM1's sweep at S = {level} V does not span drives {DRIVES[0]} to {DRIVES[-1]}")
-        rows.append(np.interp(DRIVES, q, np.log(high[curve] * clocks)))
+        if curve.sum() < 10 or q.min() > LEAST_DRIVE or q.max() < DRIVES[-1] or np.any(np.diff(q) <= 0):
+            raise ModelError(f"TM1's sweep at S = {level} V does not span drives {LEAST_DRIVE} to {DRIVES[-1]}")
+        log_current = np.log(own[curve] * clocks)
+        rows.append(np.where(DRIVES < q[0], log_current[0] + DRIVES - q[0], np.interp(DRIVES, q, log_current)))
 
-    # drain-induced barrier lowering, where the current is between 1 nA and 1 uA
-    middle = (source >= SOURCE_RANGE[0]) & (high > 1e-9) & (high < 1e-6)
+    # drain-induced barrier lowering, where the current is between 1 nA and 1 uA and T stays well above S
+    middle = (source >= SOURCE_RANGE[0]) & (source <= DIBL_SOURCE) & (high > 1e-9) & (high < 1e-6) & (low > 0)
+    if middle.sum() < 20:
+        raise ModelError("TM1's sweep has too few points for the drain's effect")
     dibl = ut * float(np.median(np.log(high[middle] / low[middle]))) / drain_span
     return Tm1(gates, levels, metering, np.array(rows), ut, dibl)
 
@@ -166,10 +175,31 @@ def t_drop(held, start, drain, caps):
 
 
 def clamp(table, current):
-    """B at the hold: the clamp through TMR carries TM1's current, as CO passes it on, at its static level."""
+    """B where the clamp through TMR carries a current, at its static level."""
     levels, currents = table
     order = np.argsort(currents)
     return np.interp(np.log(current), np.log(currents[order]), levels[order])
+
+
+def clamp_track(table, currents, start, capacitance, steps=16):
+    """B at each code's hold, as the clamp follows TM1's current from B's level at the ramp's start.
+
+    While T floats, the clamp lifts B and T together, so B moves on C_B and T's own capacitance by
+    the clamp's current less the current that CO passes on; backward Euler steps, steps a clock.
+    """
+    levels, flows = table
+    order = np.argsort(levels)
+    levels, log_flows = levels[order], np.log(flows[order])
+    dt = timing.CLOCK_NS * 1e-9 / steps
+    held, level = np.empty(len(currents)), start
+    for code, current in enumerate(currents):
+        for step in range(steps):
+            def balance(after):
+                return capacitance * (after - level) / dt - np.exp(np.interp(after, levels, log_flows)) + current
+            level = optimize.brentq(balance, levels[0] - 1.0, levels[-1] + 1.0)
+            if step == steps // 2 - 1:
+                held[code] = level
+    return held
 
 
 def clamp_weight(caps):
@@ -249,7 +279,7 @@ def straight(law, stair):
 
 def metered_drop(corner, stair, law):
     """T's fall at each code's hold, with TM1's drive and S there."""
-    spill, spill_end, _ = corner.spill[stair_name(stair)]
+    spill, spill_end = corner.spill[stair_name(stair)][:2]
     pedestal_step = law.pinch_off(stair.r0 + stair.pedestal_at(corner.celsius)) - law.pinch_off(stair.r0)
     q = start_state(law, spill_end - spill, corner.spill_interval, spill_end, pedestal_step)
     start = law.pinch_off(stair.r0) - law.ut * q
@@ -270,7 +300,10 @@ def convert(corner, name):
     levels = np.array([stair.step(code) for code in CODES])
     drop, drives, held = metered_drop(corner, stair, corner.law)
     c_s, c_t, c_co = corner.caps[0], corner.caps[2], corner.caps[3]
-    held_clamp = clamp(corner.clamp, metering_current(corner.law, drives, held, c_s) * c_co / c_t)
+    c_b = corner.caps[4]
+    b_start = corner.spill[name][3]
+    held_clamp = clamp_track(corner.clamp, metering_current(corner.law, drives, held, c_s) * c_co / c_t, b_start,
+                             c_b + c_t - c_co)
     parts = {"restore": restore(corner.chain, drop, corner.caps),
              "clamp": clamp_shift(corner.chain, held_clamp, corner.caps),
              "coupling": coupling(corner.chain, drop, corner.caps),

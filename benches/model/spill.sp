@@ -14,10 +14,12 @@ rdrain_gamma drain_gamma_src drain_gamma 1k
 rdrain_linear drain_linear_src drain_linear 1k
 rkp1 kp1_src kp1 100
 rkr kr_src kr_b 100
+rkb kb_src kb 100
+rkc kc_src kc 100
 
-* B on the clamp and X pinned, as from clock 303 on
-xgamma ramp_gamma vs vb drain_gamma t_gamma s_gamma b_gamma x_gamma kp1 vdd kr_b vdd 0 vdd vdd vdd 0 core
-xlinear ramp_linear vs vb drain_linear t_linear s_linear b_linear x_linear kp1 vdd kr_b vdd 0 vdd vdd vdd 0 core
+* B to ground, then on the clamp, with X pinned
+xgamma ramp_gamma vs vb drain_gamma t_gamma s_gamma b_gamma x_gamma kp1 vdd kr_b kc kb vdd vdd vdd 0 core
+xlinear ramp_linear vs vb drain_linear t_linear s_linear b_linear x_linear kp1 vdd kr_b kc kb vdd vdd vdd 0 core
 .ic v(s_gamma)={vdd} v(s_linear)={vdd}
 
 .include spill_stimulus.inc
@@ -29,3 +31,5 @@ xlinear ramp_linear vs vb drain_linear t_linear s_linear b_linear x_linear kp1 v
 .meas tran s_linear_spill_v find v(s_linear) at={t_spill}
 .meas tran s_linear_spill_end_v find v(s_linear) at={t_spill_end}
 .meas tran s_linear_start_v find v(s_linear) at={t_start}
+.meas tran b_gamma_start_v find v(b_gamma) at={t_start}
+.meas tran b_linear_start_v find v(b_linear) at={t_start}
