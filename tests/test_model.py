@@ -172,8 +172,27 @@ def test_sweep_and_clamp_files_must_be_whole(tmp_path):
 
 
 def test_spill_reading_needs_both_staircases():
-    text = "".join(f"s_{stair}_{name} = 0.2\n" for stair in ("gamma", "linear")
-                   for name in ("spill_v", "spill_end_v", "start_v"))
-    assert blocks.read_spill(text)["linear"] == [0.2, 0.2, 0.2]
+    text = "".join(f"{node}_{stair}_{name} = 0.2\n" for stair in ("gamma", "linear")
+                   for node, name in (("s", "spill_v"), ("s", "spill_end_v"), ("s", "start_v"), ("b", "start_v")))
+    assert blocks.read_spill(text)["linear"] == [0.2, 0.2, 0.2, 0.2]
     with pytest.raises(measure.MeasureError):
         blocks.read_spill(text.replace("s_linear_start_v", "s_linear_begin_v"))
+
+
+def test_clamp_track_settles_to_the_static_level_and_starts_where_b_was():
+    levels = np.linspace(0.0, 0.8, 81)
+    table = (levels, 1e-6 * np.exp(-levels / 0.05))
+    currents = np.full(64, 1e-8)
+    held = model.clamp_track(table, currents, 0.05, 0.1e-12)
+    assert held[-1] == pytest.approx(model.clamp(table, np.array([1e-8]))[0], abs=1e-4)
+    slow = model.clamp_track(table, currents, 0.05, 100e-12)
+    assert abs(slow[0] - 0.05) < abs(held[0] - 0.05)
+
+
+def test_flow_with_a_drain_approaches_balance_from_both_sides():
+    law = weak_law()
+    drain = 0.05 * np.exp(1.0)
+    flow = lag._Flow(model._Level(law, 0.4), drain)
+    assert flow.rest == pytest.approx(1.0, abs=1e-6)
+    assert 1.0 > flow.advance(-1.0, 5.0) > -1.0
+    assert 1.0 < flow.advance(3.0, 5.0) < 3.0
