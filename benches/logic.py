@@ -49,12 +49,12 @@ def run(cmd, cwd, log):
     return Path(log).read_text()
 
 
-def fresh_folder(root):
-    """The output folder, emptied: $SIGNOFF_DIR if set, else build/logic under root."""
+def fresh_folder(root, name="logic"):
+    """The output folder, emptied: NAME under $SIGNOFF_DIR if set, else build/NAME under root."""
     if os.environ.get("SIGNOFF_DIR"):
-        out = Path(os.environ["SIGNOFF_DIR"]).resolve() / "logic"
+        out = Path(os.environ["SIGNOFF_DIR"]).resolve() / name
     else:
-        out = root / "build" / "logic"
+        out = root / "build" / name
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)

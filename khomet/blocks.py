@@ -158,14 +158,20 @@ def read_caps(text, source="capacitance bench"):
     return c_s, c_drain, c_t, c_co, c_b_total - c_co
 
 
-def read_clamp(path):
-    """The clamp's current against B, from B's lowest level up to where it falls under 10 pA."""
+def load_table(path, columns, least):
+    """A wrdata table of at least `least` rows of `columns` finite numbers."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BlockError(f"{path}: {error}") from None
-    if data.shape[1] != 2 or len(data) < 50 or not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: expected at least 50 rows of two finite columns")
+    if data.shape[1] != columns or len(data) < least or not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: expected at least {least} rows of {columns} finite columns")
+    return data
+
+
+def read_clamp(path):
+    """The clamp's current against B, from B's lowest level up to where it falls under 10 pA."""
+    data = load_table(path, 2, 50)
     levels, currents = data[:, 0], data[:, 1]
     keep = currents > 1e-11
     if keep.sum() < 20 or np.any(np.diff(currents[keep]) >= 0):
@@ -175,12 +181,7 @@ def read_clamp(path):
 
 def read_sweep(path):
     """TM1's sweep as (gate, source, current at the high drain, current at the low drain), currents positive."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BlockError(f"{path}: {error}") from None
-    if data.shape[1] != 6 or len(data) < 100 or not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: expected at least 100 rows of six finite columns")
+    data = load_table(path, 6, 100)
     gate, source, high, low = data[:, 0], data[:, 1], -data[:, 3], -data[:, 5]
     return gate, source, high, low
 

@@ -5,6 +5,8 @@ import dataclasses
 import numpy as np
 from scipy import integrate, optimize
 
+from . import measure
+
 BOLTZMANN_OVER_Q = 8.617333e-5
 RAMP_STEPS = 256
 SPILL_CLOCKS = 17.0
@@ -123,8 +125,7 @@ def endpoint_errors(levels, samples):
         raise LagError("as many samples as levels are needed")
     if samples[-1] == samples[0] or levels[-1] == levels[0]:
         raise LagError("the samples or the staircase have no span")
-    gain = (levels[-1] - levels[0]) / (samples[-1] - samples[0])
-    return levels[0] + gain * (samples - samples[0]) - levels
+    return -np.array(measure.endpoint_errors(list(samples), list(levels)))
 
 
 @dataclasses.dataclass(frozen=True)

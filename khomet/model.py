@@ -25,6 +25,13 @@ LEAST_DRIVE = -1.0
 DIBL_SOURCE = 0.6
 
 
+def between(levels, level):
+    """The table row at or below level, and level's share of the way to the next row."""
+    row = np.interp(level, levels, np.arange(len(levels)))
+    lower = int(min(np.floor(row), len(levels) - 2))
+    return lower, row - lower
+
+
 @dataclasses.dataclass(frozen=True)
 class Tm1:
     """TM1 as metering sees it, from its sweep.
@@ -49,9 +56,7 @@ class Tm1:
     def current(self, q, level):
         """Current at drive q with S at level: weak inversion below the table, its last slope above."""
         q = np.asarray(q, dtype=float)
-        row = np.interp(level, self.levels, np.arange(len(self.levels)))
-        lower = int(min(np.floor(row), len(self.levels) - 2))
-        share = row - lower
+        lower, share = between(self.levels, level)
         table = (1 - share) * self.log_currents[lower] + share * self.log_currents[lower + 1]
         top_slope = (table[-1] - table[-2]) / (DRIVES[-1] - DRIVES[-2])
         inside = np.interp(q, DRIVES, table)
@@ -118,9 +123,7 @@ class Meter:
         self.flows = [lag._Flow(_Level(law, level), drain_current) for level in law.levels]
 
     def advance(self, q, clocks, source):
-        row = np.interp(source, self.law.levels, np.arange(len(self.law.levels)))
-        lower = int(min(np.floor(row), len(self.law.levels) - 2))
-        share = row - lower
+        lower, share = between(self.law.levels, source)
         return (1 - share) * self.flows[lower].advance(q, clocks) + share * self.flows[lower + 1].advance(q, clocks)
 
 
@@ -172,13 +175,6 @@ def t_drop(held, start, drain, caps):
     c_s, c_drain, c_t = caps[:3]
     drained = drain * (CODES[:len(held)] + SAMPLE) / timing.RAMP_STEPS
     return (c_s * (held - start) + c_drain * drained) / c_t
-
-
-def clamp(table, current):
-    """B where the clamp through TMR carries a current, at its static level."""
-    levels, currents = table
-    order = np.argsort(currents)
-    return np.interp(np.log(current), np.log(currents[order]), levels[order])
 
 
 def clamp_track(table, currents, start, capacitance, steps=16):

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "benches"))
-from logic import BenchError, parse_result  # noqa: E402
+from logic import BenchError, fresh_folder, parse_result  # noqa: E402
 
 DESIGN = "khomet_ctrl"
 PLATFORM = "ihp-sg13g2"
@@ -37,18 +37,6 @@ def flow_home():
 def cell_models():
     library = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
     return [library / "verilog/sg13g2_stdcell.v", library / "verilog/sg13g2_udp.v"]
-
-
-def fresh_folder():
-    """The run folder, emptied: $SIGNOFF_DIR/flow if set, else build/flow."""
-    if os.environ.get("SIGNOFF_DIR"):
-        out = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
-    else:
-        out = ROOT / "build" / "flow"
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
-    return out
 
 
 def timed_run(cmd, cwd, log, seconds, env=None):
@@ -165,7 +153,7 @@ def main():
         for model in cell_models():
             if not model.is_file():
                 raise BenchError(f"missing cell model {model}")
-        out = fresh_folder()
+        out = fresh_folder(ROOT, "flow")
 
         libraries = corner_libraries(out)
         timed_run(flow_make(out), ROOT, out / "flow.log", FLOW_SECONDS)

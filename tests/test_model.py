@@ -102,11 +102,6 @@ def test_agreement_compares_the_worst_errors_in_both_orders(ours, theirs, expect
     assert model.agreement(np.array(ours), np.array(theirs)) == pytest.approx(expected)
 
 
-def test_clamp_level_follows_its_current():
-    table = (np.array([0.1, 0.2, 0.3]), np.array([1e-6, 1e-7, 1e-8]))
-    assert model.clamp(table, np.array([1e-7, np.sqrt(1e-7 * 1e-8)])) == pytest.approx([0.2, 0.25])
-
-
 def test_line_noise_adds_the_three_nodes_in_power():
     chain = dataclasses.replace(chain_of(np.linspace(0, 1.8, 6)), line=np.linspace(1.0, 2.8, 6))
     corner = model.Corner(27.0, weak_law(), (6e-12, 0.5e-12, 2e-12, 1.96e-12, 0.08e-12), {}, chain, (None, None))
@@ -184,7 +179,8 @@ def test_clamp_track_settles_to_the_static_level_and_starts_where_b_was():
     table = (levels, 1e-6 * np.exp(-levels / 0.05))
     currents = np.full(64, 1e-8)
     held = model.clamp_track(table, currents, 0.05, 0.1e-12)
-    assert held[-1] == pytest.approx(model.clamp(table, np.array([1e-8]))[0], abs=1e-4)
+    # the clamp carries 10 nA at 0.05 ln(100) V
+    assert held[-1] == pytest.approx(0.05 * np.log(100), abs=1e-4)
     slow = model.clamp_track(table, currents, 0.05, 100e-12)
     assert abs(slow[0] - 0.05) < abs(held[0] - 0.05)
 
