@@ -172,6 +172,7 @@ flow:
 $(VENV)/bin/python: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 test: $(VENV)/bin/python
 	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests

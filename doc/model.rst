@@ -80,8 +80,8 @@ INL and DNL over 256 codes, its linear INL, the noise estimate (noise_uv) and th
 (mismatch_sigma_mv). ``make model`` runs it at the three corners and writes the 256-code records
 of both staircases and the budgets to doc/records, and the budget table to the datasheet.
 
-The agreement at each corner, from ``make model`` at commit e9a791e with the scripts of this
-change (the records in doc/records name their run):
+The agreement at each corner, from ``make model`` at commit 567d9d3 (the records in doc/records
+name the same run):
 
 .. list-table::
    :header-rows: 1
