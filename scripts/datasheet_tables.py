@@ -193,11 +193,12 @@ def pending_reason(entries, config, row):
 # cells
 
 def number_text(number):
-    """Three significant digits, and whole numbers from 1000 up."""
-    rounded = float(f"{number:.3g}")
+    """Four significant digits, so that the threshold rows show their millivolts, and whole
+    numbers from 1000 up."""
+    rounded = float(f"{number:.4g}")
     if rounded == 0:
         return "0"
-    decimals = max(0, 2 - math.floor(math.log10(abs(rounded))))
+    decimals = max(0, 3 - math.floor(math.log10(abs(rounded))))
     return f"{number:.{decimals}f}"
 
 

@@ -17,14 +17,14 @@ The figures and statuses below are from the stand-in run of commit 0000000.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| gamma_conversion | at most 12.5 mV | 31.0 mV | 25.4 mV | 38.6 mV | schematic | missed on the schematic; pending: 31.0 mV at tt, 38.6 mV at fast_hot |
-| threshold_typical | at least 0 V | 1.85 V at temp 27, vdd 3.3 |  |  | schematic | met on the schematic (stretch) |
-| threshold_mismatch | at most 0.008 V | 0.00160 V, sigma of 20 samples |  |  | schematic | met on the schematic |
+| gamma_conversion | at most 12.5 mV | 31.04 mV | 25.43 mV | 38.62 mV | schematic | missed on the schematic; pending: 31.0 mV at tt, 38.6 mV at fast_hot |
+| threshold_typical | at least 0 V | 1.850 V at temp 27, vdd 3.3 |  |  | schematic | met on the schematic (stretch) |
+| threshold_mismatch | at most 0.008 V | 0.001600 V, sigma of 20 samples |  |  | schematic | met on the schematic |
 | model_agreement | at most 3 mV |  |  |  |  | not measured; pending: the model is not built yet |
 | logic_bench | at most 0 | 0 |  |  | configured | met |
-| tm1_headroom | at least 0.12 V |  |  | 0.278 V at vdd 3.0 | schematic | met on the schematic |
-| linearity_mismatch | at most 12.5 mV | 1.48 to 6.27 mV over 3 samples |  |  | schematic | met on the schematic |
-| linearity (khomet_core) | at most 12.5 mV | 2.17 mV | 5.52 mV | 1.31 mV | layout | met |
+| tm1_headroom | at least 0.12 V |  |  | 0.2777 V at vdd 3.0 | schematic | met on the schematic |
+| linearity_mismatch | at most 12.5 mV | 1.482 to 6.274 mV over 3 samples |  |  | schematic | met on the schematic |
+| linearity (khomet_core) | at most 12.5 mV | 2.173 mV | 5.520 mV | 1.313 mV | layout | met |
 """
 
 
@@ -74,8 +74,8 @@ def test_known_rst_table(project):
     assert lines[2:7] == [RST_MARKERS[0], "", f"The figures and statuses below are from the {RUN}.", "",
                           ".. list-table::"]
     assert lines[-1] == RST_MARKERS[1]
-    assert lines[lines.index("   * - linearity (khomet_core)") + 2] == "     - 2.17 mV"
-    assert "     - 0.278 V at vdd 3.0" in lines
+    assert lines[lines.index("   * - linearity (khomet_core)") + 2] == "     - 2.173 mV"
+    assert "     - 0.2777 V at vdd 3.0" in lines
 
 
 def test_rerun_replaces_the_table(project):
@@ -87,20 +87,20 @@ def test_rerun_replaces_the_table(project):
 
 def test_corners_land_in_their_columns(project):
     gamma, *_ = tables.table_lines([("signoff/khomet.toml", "spec/khomet")], "signoff/pending")
-    assert [cell(gamma, corner) for corner in tables.CORNERS] == ["31.0 mV", "25.4 mV", "38.6 mV"]
+    assert [cell(gamma, corner) for corner in tables.CORNERS] == ["31.04 mV", "25.43 mV", "38.62 mV"]
 
     values = project / "spec" / "khomet" / "values.csv"
     text = values.read_text().replace("gamma_conversion,tt,", "gamma_conversion,TT,")
     text = text.replace("gamma_conversion,fast_hot,", "gamma_conversion,tt,").replace(",TT,", ",fast_hot,")
     values.write_text(text)
     gamma, *_ = tables.table_lines([("signoff/khomet.toml", "spec/khomet")], "signoff/pending")
-    assert [cell(gamma, corner) for corner in tables.CORNERS] == ["38.6 mV", "25.4 mV", "31.0 mV"]
+    assert [cell(gamma, corner) for corner in tables.CORNERS] == ["38.62 mV", "25.43 mV", "31.04 mV"]
 
 
 def test_number_text():
     numbers = (0.0, 0.027, 1.621079, 30.166, 970.724, 999.7, 1352.933, -0.2777)
     assert [tables.number_text(number) for number in numbers] == \
-        ["0", "0.0270", "1.62", "30.2", "971", "1000", "1353", "-0.278"]
+        ["0", "0.02700", "1.621", "30.17", "970.7", "999.7", "1353", "-0.2777"]
 
 
 # inputs that fail
