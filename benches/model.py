@@ -19,7 +19,7 @@ DRAIN_SPAN = 1.7
 NOISE_CURRENTS = {"i_meter": 100e-9, "i_line": 130e-9, "i_clamp": 10e-9}
 MID_CODE = 128
 MISMATCH_COLUMNS = 12
-ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
 
 
 class BenchError(Exception):
@@ -141,7 +141,7 @@ def main():
     note = "model of block benches in this run folder"
     write_record(folder / "model_gamma.csv", corner_name, gamma, note)
     write_record(folder / "model_linear.csv", corner_name, linear, note)
-    offsets = model.injection(corner, float(os.environ.get("SIGNOFF_VDD", "nan")) - 0.2)
+    offsets = model.injection(corner, float(os.environ["SIGNOFF_VDD"]) - 0.2)
     (folder / "model_budget.csv").write_text(
         model.budget_text({"gamma": gamma, "linear": linear}, offsets, line_noise, line_sigma))
 
