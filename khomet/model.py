@@ -1,6 +1,7 @@
 """Error model of one Khomet column, term by term, from its block benches at one corner."""
 
 import dataclasses
+import functools
 
 import numpy as np
 from scipy import interpolate, optimize
@@ -50,8 +51,12 @@ class Tm1:
     ut: float
     dibl: float
 
+    @functools.cached_property
+    def _pinch(self):
+        return interpolate.PchipInterpolator(self.gates, self.sources, extrapolate=True)
+
     def pinch_off(self, gate):
-        return interpolate.PchipInterpolator(self.gates, self.sources, extrapolate=True)(gate)
+        return self._pinch(gate)
 
     def current(self, q, level):
         """Current at drive q with S at level: weak inversion below the table, its last slope above."""
@@ -273,9 +278,10 @@ def straight(law, stair):
     return dataclasses.replace(law, sources=law.pinch_off(ends[0]) + slope * (law.gates - ends[0]))
 
 
-def metered_drop(corner, stair, law):
+def metered_drop(corner, name, law):
     """T's fall at each code's hold, with TM1's drive and S there."""
-    spill, spill_end = corner.spill[stair_name(stair)][:2]
+    stair = STAIRCASES[name]
+    spill, spill_end = corner.spill[name][:2]
     pedestal_step = law.pinch_off(stair.r0 + stair.pedestal_at(corner.celsius)) - law.pinch_off(stair.r0)
     q = start_state(law, spill_end - spill, corner.spill_interval, spill_end, pedestal_step)
     start = law.pinch_off(stair.r0) - law.ut * q
@@ -286,15 +292,11 @@ def metered_drop(corner, stair, law):
     return t_drop(held, start, drain, corner.caps), drives, held
 
 
-def stair_name(stair):
-    return next(name for name, known in STAIRCASES.items() if known == stair)
-
-
 def convert(corner, name):
     """Line level of every code of a staircase, with the error of each term."""
     stair = STAIRCASES[name]
     levels = np.array([stair.step(code) for code in CODES])
-    drop, drives, held = metered_drop(corner, stair, corner.law)
+    drop, drives, held = metered_drop(corner, name, corner.law)
     c_s, c_t, c_co = corner.caps[0], corner.caps[2], corner.caps[3]
     c_b = corner.caps[4]
     b_start = corner.spill[name][3]
@@ -308,16 +310,14 @@ def convert(corner, name):
 
     # each term's share of the error; the chain's parts less their straight-line gain from T's fall
     gains = {part: chain_gain(corner, values) for part, values in chain_values(corner.chain).items()}
-    lag = sum(gains.values()) * endpoint_errors(levels, drop)
-    unbent = metered_drop(corner, stair, straight(corner.law, stair))[0]
-    flat = metered_drop(corner, stair, dataclasses.replace(corner.law, dibl=0.0))[0]
-    terms = {"lag": lag,
-             "body": lag - sum(gains.values()) * endpoint_errors(levels, unbent),
-             "dibl": lag - sum(gains.values()) * endpoint_errors(levels, flat),
-             "restore": endpoint_errors(levels, parts["restore"]) - gains["restore"] * endpoint_errors(levels, drop),
-             "clamp": endpoint_errors(levels, parts["clamp"]),
-             "coupling": endpoint_errors(levels, parts["coupling"]) - gains["coupling"] * endpoint_errors(levels, drop),
-             "output": endpoint_errors(levels, parts["output"]) - gains["output"] * endpoint_errors(levels, drop)}
+    gain, drop_errors = sum(gains.values()), endpoint_errors(levels, drop)
+    unbent = metered_drop(corner, name, straight(corner.law, stair))[0]
+    flat = metered_drop(corner, name, dataclasses.replace(corner.law, dibl=0.0))[0]
+    terms = {"lag": gain * drop_errors,
+             "body": gain * (drop_errors - endpoint_errors(levels, unbent)),
+             "dibl": gain * (drop_errors - endpoint_errors(levels, flat)),
+             "clamp": endpoint_errors(levels, parts["clamp"])}
+    terms.update({part: endpoint_errors(levels, parts[part]) - gains[part] * drop_errors for part in gains})
     return Record(levels, line, endpoint_errors(levels, line), terms)
 
 
