@@ -9,13 +9,17 @@ from . import timing
 
 STAIR_EDGE_NS = 2.0
 PEDESTAL_OHM = 100.0
-DRAIN_OHM = 1000.0
+DRAIN_OHM = 100.0
 DRAIN_RETURN_CLOCK = 292
 ABSOLUTE_TC = 1 / (27 + 273.15)
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
 LINEAR_CODES = [0, 0, 7, 36, 73, 146, 219, 255]
+# column 0 at code 146 on three lines, its neighbours at code 0 twice and then four clocks ahead of it
+VICTIM_CODE = 146
+QUIET = (VICTIM_CODE,) + (0,) * 7
+BUSY = (VICTIM_CODE,) + (VICTIM_CODE - 4,) * 7
 
 
 @dataclasses.dataclass(frozen=True)
@@ -149,9 +153,12 @@ def include_text(name, stimulus):
     text.append(f"rpedestal stair_raw stair_base {PEDESTAL_OHM:g} tc1={stimulus.stair.pedestal_tc:.7g}")
     text.append("vstair stair_src stair_raw 0")
     drain_amps = stimulus.stair.drain / DRAIN_OHM
-    text.append(spice_pwl("idrain", "0", "drain", [(time, f"{amps:.10g}") for time, amps in drain_points(stimulus, drain_amps)]))
-    text.append("* drain ramp proportional to absolute temperature like the pedestal, with its resistor as source impedance")
-    text.append(f"rdrain drain 0 {DRAIN_OHM:g} tc1={ABSOLUTE_TC:.7g}")
+    text.append(spice_pwl("idrain", "0", "drain_src", [(time, f"{amps:.10g}") for time, amps in drain_points(stimulus, drain_amps)]))
+    text.append("* drain ramp proportional to absolute temperature like the pedestal, with its resistor as source impedance;")
+    text.append("* every hold kicks the shared pin through its drain unit and so the other columns' S; through 1 kOhm a")
+    text.append("* line moved 1.5 mV with its neighbours' codes, through 100 Ohm 0.16 mV")
+    text.append(f"rdrain drain_src 0 {DRAIN_OHM:g} tc1={ABSOLUTE_TC:.7g}")
+    text.append("vdrain drain drain_src 0")
     return "\n".join(text) + "\n"
 
 
@@ -168,7 +175,8 @@ STIMULI = {
     "conv_linear": Stimulus(LINEAR, (HISTORY, LINEAR_CODES), (1, 293), _LEVELS),
     "power": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (2, 1), _POWER),
     "model_gamma": Stimulus(GAMMA, (GAMMA_CODES,), (0, 293), {"t_level": (0, 292, 40.0)}),
-    "thresh": Stimulus(LINEAR, ((128,) * 8, (128,) * 8), (1, 293), _LEVELS),
+    "crosstalk": Stimulus(GAMMA, (QUIET, QUIET, BUSY), (2, 293), {"t_quiet": (1, 292, 40.0), "t_busy": (2, 292, 40.0)}),
+    "thresh": Stimulus(LINEAR, ((128,) * 8,), (0, 293), {"t_level": (0, 292, 40.0)}),
     "hold": Stimulus(LINEAR, ((0, 128, 255, 0, 128, 255, 0, 255),), (0, 294),
                      {"t_held_from": (0, 255, 60.0), "t_held_to": (0, 255, 22060.0),
                       "t_line_from": (0, 291, 40.0), "t_line_to": (0, 291, 18040.0),

@@ -126,6 +126,17 @@ def corner_libraries(out):
     return libraries
 
 
+def route(out):
+    """The stock flow from the RTL to the routed layout in out; its results folder."""
+    out.mkdir(parents=True, exist_ok=True)
+    timed_run(flow_make(out), ROOT, out / "flow.log", FLOW_SECONDS)
+    results = out / "results" / PLATFORM / DESIGN / "base"
+    for name in ["6_final.odb", "6_final.spef", "6_final.v"]:
+        if not (results / name).is_file():
+            raise BenchError(f"the flow made no {results / name}")
+    return results
+
+
 def time_corner(out, results, corner, libraries):
     env = dict(os.environ, KHOMET_LIB=" ".join(libraries), KHOMET_ODB=str(results / "6_final.odb"),
                KHOMET_SPEF=str(results / "6_final.spef"), KHOMET_SDC=str(ROOT / SDC))
@@ -156,14 +167,9 @@ def main():
         out = fresh_folder(ROOT, "flow")
 
         libraries = corner_libraries(out)
-        timed_run(flow_make(out), ROOT, out / "flow.log", FLOW_SECONDS)
-        base = Path(PLATFORM) / DESIGN / "base"
-        results = out / "results" / base
-        for name in ["6_final.odb", "6_final.spef", "6_final.v"]:
-            if not (results / name).is_file():
-                raise BenchError(f"the flow made no {results / name}")
+        results = route(out)
 
-        metrics = out / "logs" / base / "5_2_route.json"
+        metrics = out / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json"
         if not metrics.is_file():
             raise BenchError(f"the flow made no {metrics}")
         figures = {"route_violations": route_violations(metrics.read_text())}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic power of khomet_ctrl over one line at 15.625 MHz, from OpenSTA on the synthesised netlist."""
+"""Logic power of khomet_ctrl over one line at 15.625 MHz, from OpenSTA on the routed netlist."""
 import os
 import re
 import shutil
@@ -7,15 +7,25 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import flow  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 LIB_TYP = STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = [STDCELL / "verilog" / "sg13g2_stdcell.v", STDCELL / "verilog" / "sg13g2_udp.v"]
-NETLIST = Path("build/synth/khomet_ctrl.v")
-TB = Path("scripts/khomet_power_tb.v")
-OUT = Path("build/power")
+TB = ROOT / "scripts" / "khomet_power_tb.v"
 TCLK_NS = 64.0
-TOOLS = ["make", "yosys", "iverilog", "vvp", "sta"]
+TOOLS = sorted(set(flow.TOOLS + ["sta"]))
+
+# output loads outside the block, pF
+# a level shifter's input takes 14.4 fF over a 1.2 V edge at tt (XN1's gate and the kit inverter);
+# each kh runs half the eight-column group on average (160 um of Metal2 at 0.2 fF/um), and the
+# shared phases one column pitch to their shifters beside the controller
+SHIFTER_INPUT_PF = 0.0144
+KH_LOAD_PF = SHIFTER_INPUT_PF + 0.032
+PHASE_LOAD_PF = SHIFTER_INPUT_PF + 0.016
 
 UNIT_S = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
@@ -134,18 +144,17 @@ def main():
         for f in [LIB_TYP, *CELL_MODELS, TB]:
             if not Path(f).is_file():
                 raise PowerError(f"missing {f}")
-        if OUT.exists():
-            shutil.rmtree(OUT)
-        OUT.mkdir(parents=True)
-        run(["make", "--no-print-directory", "synth", f"PDK_ROOT={PDK_ROOT}"], OUT / "synth.log")
-        if not NETLIST.is_file():
-            raise PowerError(f"synthesis made no {NETLIST}")
+        if not (flow.flow_home() / "Makefile").is_file():
+            raise PowerError(f"no OpenROAD flow at {flow.flow_home()} (FLOW_HOME)")
+        out = flow.fresh_folder(ROOT, "power")
+        results = flow.route(out / "flow")
+        netlist = results / "6_final.v"
 
         # -gno-specify: the cell models' timing checks are not needed (zero-delay simulation).
-        vvp = OUT / "khomet_power_tb.vvp"
-        run(["iverilog", "-g2012", "-gno-specify", "-o", str(vvp), str(TB), str(NETLIST)]
-            + [str(f) for f in CELL_MODELS], OUT / "iverilog.log")
-        sim = run(["vvp", "-n", vvp.name], OUT / "vvp.log", cwd=OUT)
+        vvp = out / "khomet_power_tb.vvp"
+        run(["iverilog", "-g2012", "-gno-specify", "-o", str(vvp), str(TB), str(netlist)]
+            + [str(f) for f in CELL_MODELS], out / "iverilog.log")
+        sim = run(["vvp", "-n", vvp.name], out / "vvp.log", cwd=out)
         m = re.search(r"^WINDOW start_ns=([0-9.]+) line_ns=([0-9.]+)", sim, re.M)
         starts = [float(t) for t in re.findall(r"^LINE_START t_ns=([0-9.]+)", sim, re.M)]
         if not m:
@@ -156,25 +165,28 @@ def main():
         if abs(line_len - 312 * TCLK_NS) > 1e-6:
             raise PowerError(f"the power bench's line is {line_len} ns, not 312 clocks")
 
-        vcd = OUT / "khomet_power.vcd"
+        vcd = out / "khomet_power.vcd"
         if not vcd.is_file():
             raise PowerError("the simulation wrote no VCD")
-        cut = OUT / "khomet_power_line.vcd"
+        cut = out / "khomet_power_line.vcd"
         cut.write_text(window_vcd(vcd.read_text(), (line_start - 1.0) * 1e-9, line_len * 1e-9))
 
-        tcl = OUT / "power.tcl"
+        tcl = out / "power.tcl"
         tcl.write_text(
             f"read_liberty {LIB_TYP}\n"
-            f"read_verilog {NETLIST.resolve()}\n"
+            f"read_verilog {netlist}\n"
             "link_design khomet_ctrl\n"
+            f"read_spef {results / '6_final.spef'}\n"
             f"create_clock -name clk -period {TCLK_NS} [get_ports clk]\n"
-            f"read_vcd -scope khomet_power_tb/dut {cut.resolve()}\n"
+            f"set_load {KH_LOAD_PF} [get_ports kh*]\n"
+            f"set_load {PHASE_LOAD_PF} [get_ports {{kp1 kb kc kr kg kp2 kd line_start}}]\n"
+            f"read_vcd -scope khomet_power_tb/dut {cut}\n"
             "report_power -digits 4\n")
-        report = run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], OUT / "sta.log")
+        report = run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], out / "sta.log")
         total_w, annotated = parse_total_power(report)
         if annotated == 0:
             raise PowerError("OpenSTA annotated no pin activity from the VCD")
-    except (PowerError, OSError) as err:
+    except (PowerError, flow.BenchError, OSError) as err:
         print(f"logic power: {err}", file=sys.stderr)
         return 1
     print(f"logic_uw = {total_w * 1e6:.3f}")
