@@ -16,7 +16,9 @@ acodes [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c2
 .meas tran energy_vvs integ par('-v(vs_src)*i(vvs)') from={t_power_from} to={t_power_to}
 .meas tran energy_vvb integ par('-v(vb_src)*i(vvb)') from={t_power_from} to={t_power_to}
 .meas tran energy_vstair integ par('-v(stair_src)*i(vstair)') from={t_power_from} to={t_power_to}
-.meas tran energy_vdrain integ par('-v(drain)*i(vdrain)') from={t_power_from} to={t_power_to}
+* the drain pin hands back more than it draws over a line; only what it draws is counted, because a
+* ramp generator spends its own supply on that and gains nothing from the rest
+.meas tran energy_vdrain integ par('max(0, -v(drain)*i(vdrain))') from={t_power_from} to={t_power_to}
 .meas tran analog_uw param='(energy_vvdd+energy_vvddl+energy_vvs+energy_vvb+energy_vstair+energy_vdrain)/(t_power_to-t_power_from)/8*1e6'
 
 .end
