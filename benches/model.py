@@ -103,7 +103,7 @@ def noise(folder, header, netlist, corner):
 
 def transistors(folder, header, netlist):
     """The model's own transistor run of the gamma codes: line levels by code."""
-    codes = stimuli.GAMMA_CODES
+    codes = stimuli.STIMULI["model_gamma"].codes[-1]
     (folder / "conversion_reads.inc").write_text(blocks.conversion_reads(codes))
     readings = blocks.read_conversion(simulate("conversion", folder, header, netlist), len(codes))
     return np.array(codes), readings["line"]
@@ -132,12 +132,12 @@ def main():
         line_noise = noise(folder, header, netlist, corner)
         line_sigma = mismatch(folder, header, netlist)
         codes, levels = transistors(folder, header, netlist)
+        ours, theirs = model.run_errors(gamma, codes, levels)
+        agreement = model.agreement(ours, theirs)
     except (BenchError, measure.MeasureError, model.ModelError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    ours = model.endpoint_errors(gamma.levels[codes], gamma.line[codes])
-    theirs = model.endpoint_errors(gamma.levels[codes], levels)
     note = "model of block benches in this run folder"
     write_record(folder / "model_gamma.csv", corner_name, gamma, note)
     write_record(folder / "model_linear.csv", corner_name, linear, note)
@@ -145,8 +145,9 @@ def main():
     (folder / "model_budget.csv").write_text(
         model.budget_text({"gamma": gamma, "linear": linear}, offsets, line_noise, line_sigma))
 
-    rows = [("agreement_mv", model.agreement(ours, theirs) * 1e3),
-            ("code_difference_mv", np.abs(ours - theirs).max() * 1e3),
+    rows = [("agreement_mv", agreement * 1e3),
+            ("agreement_code", codes[np.argmax(np.abs(ours - theirs))]),
+            ("worst_gap_mv", abs(abs(model.worst(ours)) - abs(model.worst(theirs))) * 1e3),
             ("transistor_gamma_err_mv", abs(model.worst(theirs)) * 1e3),
             ("model_gamma_err_mv", abs(model.worst(ours)) * 1e3),
             ("gamma_inl_mv", abs(model.worst(gamma.errors)) * 1e3),
@@ -157,6 +158,7 @@ def main():
             ("mismatch_sigma_mv", line_sigma * 1e3)]
     rows += [(f"code_{code}_model_error_mv", error * 1e3) for code, error in zip(codes, ours)]
     rows += [(f"code_{code}_transistor_error_mv", error * 1e3) for code, error in zip(codes, theirs)]
+    rows += [(f"code_{code}_difference_mv", difference * 1e3) for code, difference in zip(codes, ours - theirs)]
     for name, value in rows:
         print(f"{name} = {value:.4f}")
     return 0

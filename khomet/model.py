@@ -362,6 +362,29 @@ def worst(errors):
     return float(measure.worst(list(errors)))
 
 
+def run_errors(record, codes, line):
+    """Endpoint-corrected errors of the model and of a transistor run at the run's codes.
+
+    The codes must rise from 0 to 255, because the endpoint correction takes the first and last.
+    """
+    codes, line = np.asarray(codes), np.asarray(line, dtype=float)
+    if len(codes) < 3 or len(line) != len(codes):
+        raise ModelError(f"a transistor run of {len(line)} levels at {len(codes)} codes; at least three of each")
+    if codes[0] != CODES[0] or codes[-1] != CODES[-1] or np.any(np.diff(codes) <= 0):
+        raise ModelError(f"the run's codes must rise from 0 to 255, not {list(codes)}")
+    if not np.all(np.isfinite(line)):
+        raise ModelError("the transistor run has a level that is not a number")
+    ours = endpoint_errors(record.levels[codes], record.line[codes])
+    theirs = endpoint_errors(record.levels[codes], line)
+    return ours, theirs
+
+
 def agreement(ours, theirs):
-    """How far the model's worst error is from the transistors' worst, in size."""
-    return abs(abs(worst(ours)) - abs(worst(theirs)))
+    """Largest difference between the model's error and the transistors' at the same code. It bounds
+    the difference in size of the two worst errors, and also catches a wrong sign or a wrong code."""
+    ours, theirs = np.asarray(ours, dtype=float), np.asarray(theirs, dtype=float)
+    if ours.shape != theirs.shape or ours.ndim != 1 or len(ours) == 0:
+        raise ModelError(f"{ours.shape} model errors against {theirs.shape} transistor errors")
+    if not (np.all(np.isfinite(ours)) and np.all(np.isfinite(theirs))):
+        raise ModelError("an error that is not a number")
+    return float(np.abs(ours - theirs).max())

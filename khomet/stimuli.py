@@ -15,6 +15,8 @@ ABSOLUTE_TC = 1 / (27 + 273.15)
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
+# the model's own transistor run keeps clear of conv_gamma's codes, except the endpoints
+MODEL_CODES = [0, 18, 45, 91, 128, 157, 200, 255]
 LINEAR_CODES = [0, 0, 7, 36, 73, 146, 219, 255]
 
 
@@ -167,7 +169,7 @@ STIMULI = {
     "conv_gamma": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (1, 293), _LEVELS),
     "conv_linear": Stimulus(LINEAR, (HISTORY, LINEAR_CODES), (1, 293), _LEVELS),
     "power": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (2, 1), _POWER),
-    "model_gamma": Stimulus(GAMMA, (GAMMA_CODES,), (0, 293), {"t_level": (0, 292, 40.0)}),
+    "model_gamma": Stimulus(GAMMA, (MODEL_CODES,), (0, 293), {"t_level": (0, 292, 40.0)}),
     "thresh": Stimulus(LINEAR, ((128,) * 8, (128,) * 8), (1, 293), _LEVELS),
     "hold": Stimulus(LINEAR, ((0, 128, 255, 0, 128, 255, 0, 255),), (0, 294),
                      {"t_held_from": (0, 255, 60.0), "t_held_to": (0, 255, 22060.0),
