@@ -96,10 +96,57 @@ def test_dnl_in_lsb_of_the_step_errors():
     assert model.dnl(errors) == pytest.approx([0.0, 1.0, 0.0, -2.0])
 
 
-@pytest.mark.parametrize("ours, theirs, expected", [([0, 0.030, -0.010], [0, -0.025, 0.02], 0.005),
-                                                    ([0, -0.025, 0.02], [0, 0.030, -0.010], 0.005)])
-def test_agreement_compares_the_worst_errors_in_both_orders(ours, theirs, expected):
-    assert model.agreement(np.array(ours), np.array(theirs)) == pytest.approx(expected)
+@pytest.mark.parametrize("ours, theirs", [([0, 0.030, -0.010, 0], [0, 0.0285, -0.012, 0]),
+                                          ([0, 0.0285, -0.012, 0], [0, 0.030, -0.010, 0])])
+def test_agreement_is_the_largest_difference_at_one_code_in_both_orders(ours, theirs):
+    assert model.agreement(np.array(ours), np.array(theirs)) == pytest.approx(0.002)
+
+
+def test_agreement_fails_a_flipped_sign():
+    theirs = np.array([0, 0.030, -0.010, 0])
+    assert model.agreement(-theirs, theirs) == pytest.approx(0.060)
+    assert model.agreement(-theirs, theirs) > 0.003
+
+
+def test_agreement_fails_the_worst_at_another_code():
+    # the same worst size and sign, one code along
+    ours, theirs = np.array([0, 0.030, 0.005, 0]), np.array([0, 0.005, 0.030, 0])
+    assert abs(abs(model.worst(ours)) - abs(model.worst(theirs))) == 0
+    assert model.agreement(ours, theirs) == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("ours, theirs", [([0, 0.01, 0], [0, 0.01]), ([], []), ([0, np.nan, 0], [0, 0.01, 0])])
+def test_agreement_refuses_unequal_empty_or_unreadable_lists(ours, theirs):
+    with pytest.raises(model.ModelError):
+        model.agreement(np.array(ours), np.array(theirs))
+
+
+def straight_record(bow):
+    levels = np.array([stimuli.GAMMA.step(code) for code in model.CODES])
+    line = 1.0 + 2.0 * (levels - levels[0]) + bow * np.sin(np.pi * model.CODES / 255)
+    return model.Record(levels, line, model.endpoint_errors(levels, line), {})
+
+
+def test_run_errors_take_the_run_codes_from_the_model_record():
+    record = straight_record(0.004)
+    codes = [0, 45, 128, 255]
+    line = record.line[codes] + np.array([0.0, 0.001, -0.002, 0.0])
+    ours, theirs = model.run_errors(record, codes, line)
+    assert ours == pytest.approx(0.004 * np.sin(np.pi * np.array(codes) / 255), abs=1e-9)
+    assert ours - theirs == pytest.approx([0.0, -0.001, 0.002, 0.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("codes", [[18, 45, 128, 255], [0, 45, 128, 200], [0, 128, 45, 255], [0, 255]])
+def test_run_errors_refuse_a_run_without_both_endpoints_in_order(codes):
+    record = straight_record(0.0)
+    with pytest.raises(model.ModelError):
+        model.run_errors(record, codes, record.line[codes])
+
+
+def test_run_errors_refuse_a_missing_level():
+    record = straight_record(0.0)
+    with pytest.raises(model.ModelError):
+        model.run_errors(record, [0, 45, 128, 255], record.line[[0, 45, 255]])
 
 
 def test_line_noise_adds_the_three_nodes_in_power():
@@ -108,6 +155,86 @@ def test_line_noise_adds_the_three_nodes_in_power():
     gain = 1.0
     expected = np.sqrt((gain * 3 * 20e-6) ** 2 + (gain * 40e-6) ** 2 + 16e-6**2)
     assert model.line_noise(corner, 20e-6, 40e-6, 16e-6) == pytest.approx(expected, rel=1e-6)
+
+
+CAPS = (6e-12, 0.5e-12, 2.05e-12, 2.0e-12, 0.08e-12)
+# (1 - alpha) + alpha (C_T - CO) / C_T with alpha = 2.0 / 2.08
+WEIGHT = 0.0619137
+
+
+def test_t_drop_counts_the_drain_unit_to_the_middle_of_each_step():
+    caps = (6e-12, 0.5e-12, 2e-12, 1.96e-12, 0.08e-12)
+    drop = model.t_drop(np.array([0.3, 0.3, 0.25]), 0.2, 1.0, caps)
+    # 3 x 0.1 V of S, and the drain's 1 V at 0.5, 1.5 and 2.5 steps of 256, a quarter through the unit
+    assert drop == pytest.approx([0.3 + 0.125 / 256, 0.3 + 0.375 / 256, 0.15 + 0.625 / 256], abs=1e-9)
+
+
+def sloped_chain():
+    """A chain bench whose B at the hold differs from column to column, with T and B lifted together."""
+    drop = np.linspace(0.0, 1.8, 6)
+    lift = np.array([0.0, 0.02, -0.01, 0.03, 0.0, -0.02])
+    chain = chain_of(drop)
+    return dataclasses.replace(chain, t_prehold=chain.t_prehold + lift, b_prehold=chain.b_prehold + lift,
+                               b_restored=0.3 + 0.96 * drop - 0.004, b_end=0.3 + 0.96 * drop - 0.006 - 0.002 * drop,
+                               line=0.3 + 0.96 * drop + 0.64 + 0.01 * drop)
+
+
+def test_clamp_weight_is_what_co_does_not_carry_to_b():
+    assert model.clamp_weight(CAPS) == pytest.approx(WEIGHT, rel=1e-5)
+
+
+def test_restore_corrects_each_column_to_a_common_b_at_the_hold():
+    chain = sloped_chain()
+    drop = chain.drop(CAPS)
+    lift = chain.b_prehold - 0.3
+    restored = model.restore(chain, drop, CAPS)
+    assert restored == pytest.approx(chain.b_restored - WEIGHT * (lift - lift.mean()), abs=1e-9)
+    assert model.clamp_shift(chain, np.array([0.35, 0.25]), CAPS) == pytest.approx(
+        WEIGHT * (np.array([0.35, 0.25]) - 0.3 - lift.mean()), abs=1e-9)
+
+
+def test_coupling_and_output_between_the_columns():
+    chain = dataclasses.replace(sloped_chain(), t_prehold=chain_of(np.linspace(0.0, 1.8, 6)).t_prehold,
+                                b_prehold=0.3 + np.zeros(6))
+    drop = np.array([0.5, 1.25])
+    assert model.coupling(chain, drop, CAPS) == pytest.approx(-0.002 - 0.002 * drop, abs=1e-9)
+    assert model.output(chain, drop, CAPS) == pytest.approx(0.646 + 0.012 * drop, abs=1e-9)
+
+
+def test_injection_is_the_step_each_switch_leaves_on_its_node():
+    chain = dataclasses.replace(chain_of(np.linspace(0.0, 1.8, 4)), t_start=np.array([3.16, 3.15, 3.17, 3.16]),
+                                b_held=0.3 + np.array([0.070, 0.080, 0.075, 0.075]))
+    corner = model.Corner(27.0, weak_law(), CAPS, {}, chain, (None, None))
+    offsets = model.injection(corner, 3.1)
+    assert offsets["tr_on_t"] == pytest.approx(0.06, abs=1e-9)
+    assert offsets["hold_on_b"] == pytest.approx(0.075, abs=1e-9)
+
+
+def test_convert_of_a_linear_staircase_in_weak_inversion():
+    # one clock of spill in which S rises ut ln 1.1 leaves u at 0.55; CO is all of T and B has no
+    # capacitance of its own, so the clamp's level does not reach the line, which is 1 V plus T's fall
+    law = weak_law()
+    spill = {"linear": [0.2, 0.2 + UT * np.log(1.1), 0.2, 0.3]}
+    caps = (6e-12, 0.5e-12, 2e-12, 2e-12, 0.0)
+    clamp_levels = np.linspace(0.0, 0.8, 81)
+    corner = model.Corner(27.0, law, caps, spill, chain_of(np.linspace(0.0, 2.5, 8)),
+                          (clamp_levels, 1e-6 * np.exp(-clamp_levels / 0.05)), spill_interval=1.0)
+    record = model.convert(corner, "linear")
+
+    stair = stimuli.LINEAR
+    pedestal = law.pinch_off(stair.r0 + stair.pedestal_at(27.0)) - law.pinch_off(stair.r0)
+    u = 0.55 * np.exp(pedestal / UT) + 0.05
+    start = law.pinch_off(stair.r0) + UT * np.log(u)
+    held, before = [], stair.r0
+    for code in model.CODES:
+        u *= np.exp(-(law.pinch_off(stair.step(code)) - law.pinch_off(before)) / UT)
+        held.append(law.pinch_off(stair.step(code)) + UT * np.log(u + 0.05 * model.SAMPLE))
+        u += 0.05
+        before = stair.step(code)
+    line = 1.0 + 3.0 * (np.array(held) - start)
+    assert record.line == pytest.approx(line, abs=1e-4)
+    assert record.errors == pytest.approx(model.endpoint_errors(record.levels, line), abs=1e-4)
+    assert record.levels[255] == pytest.approx(stair.step(255))
 
 
 def chain_of(drop):
@@ -164,6 +291,22 @@ def test_sweep_and_clamp_files_must_be_whole(tmp_path):
     clamp.write_text("".join(f"{b:.3f} {1e-9 * (1 + b):.4e}\n" for b in np.linspace(0, 0.8, 60)))
     with pytest.raises(measure.MeasureError):
         blocks.read_clamp(clamp)
+
+
+def pwl_corners(text):
+    words = text.replace("+", " ").split("PWL(")[1].split(")")[0].split()
+    return [(float(time.rstrip("n")), value) for time, value in zip(words[0::2], words[1::2])]
+
+
+def test_active_low_pulse_falls_at_on_and_rises_at_off():
+    text = blocks.pulse("vkh", "kh_src", "{vdd}", 0, 40.5, 42.5)
+    assert text.startswith("vkh kh_src 0 PWL(")
+    assert pwl_corners(text) == [(0.0, "{vdd}"), (2592.0, "{vdd}"), (2594.0, "0"), (2720.0, "0"), (2722.0, "{vdd}")]
+
+
+def test_pulse_from_clock_zero_starts_asserted():
+    assert pwl_corners(blocks.pulse("vkp1", "kp1_src", 0, "{vdd}", 0.0, 2.0)) == [
+        (0.0, "{vdd}"), (128.0, "{vdd}"), (130.0, "0")]
 
 
 def test_spill_reading_needs_both_staircases():
