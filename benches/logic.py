@@ -38,6 +38,22 @@ def parse_result(text, tag, keys):
     return {k: fields[k] for k in keys}
 
 
+def bench_failures(text):
+    """Failures of the self-checking bench, which must have made at least one check."""
+    result = parse_result(text, "TB_RESULT", ["failures", "checks"])
+    if result["checks"] == 0:
+        raise BenchError("the bench made no check")
+    return result["failures"]
+
+
+def reset_unknowns(text):
+    """Unknown outputs of the reset test, which must have sampled at least once."""
+    result = parse_result(text, "RESET_RESULT", ["unknowns", "samples"])
+    if result["samples"] == 0:
+        raise BenchError("the reset test took no sample")
+    return result["unknowns"]
+
+
 def run(cmd, cwd, log):
     """Run a command with its output in a log file; raise BenchError if it fails."""
     with open(log, "w") as out:
@@ -70,7 +86,7 @@ def verilator_bench(root, out):
     run(cmd, out, out / "verilator_build.log")
     text = run([str(obj / "khomet_ctrl_tb"), "+verilator+seed+1", "+verilator+rand+reset+0"],
                out, out / "verilator_run.log")
-    return parse_result(text, "TB_RESULT", ["failures", "checks"])["failures"]
+    return bench_failures(text)
 
 
 def icarus_reset(root, out):
@@ -79,7 +95,7 @@ def icarus_reset(root, out):
     cmd = ["iverilog", "-g2012", "-o", str(vvp)] + [str(root / f) for f in RTL + [TB_ICARUS]]
     run(cmd, out, out / "icarus_build.log")
     text = run(["vvp", "-n", str(vvp)], out, out / "icarus_run.log")
-    return parse_result(text, "RESET_RESULT", ["unknowns", "samples"])["unknowns"]
+    return reset_unknowns(text)
 
 
 def main():

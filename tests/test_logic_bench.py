@@ -49,6 +49,18 @@ def test_result_tag_must_be_whole_word():
         logic.parse_result("XTB_RESULT failures=0 checks=1", "TB_RESULT", ["failures"])
 
 
+def test_bench_and_reset_results_known_answer():
+    assert logic.bench_failures("TB_RESULT failures=3 checks=55424\n") == 3
+    assert logic.reset_unknowns("RESET_RESULT unknowns=2 samples=40\n") == 2
+
+
+@pytest.mark.parametrize("reader, line", [(logic.bench_failures, "TB_RESULT failures=0 checks=0"),
+                                          (logic.reset_unknowns, "RESET_RESULT unknowns=0 samples=0")])
+def test_a_run_that_checked_nothing_fails(reader, line):
+    with pytest.raises(logic.BenchError):
+        reader(line)
+
+
 # logic power report and VCD window
 
 REPORT = """Annotated 1200 pin activities.

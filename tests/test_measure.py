@@ -266,6 +266,32 @@ def test_power_refuses_a_missing_analog_figure(tmp_path):
     assert power_total.main([str(write(tmp_path, "other = 1\n"))]) == 1
 
 
+class Done:
+    def __init__(self, returncode, stdout):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, ""
+
+
+def test_power_adds_an_eighth_of_the_logic(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(power_total.subprocess, "run", lambda *args, **kwargs: Done(0, "logic_uw = 40.0\n"))
+    assert power_total.main([str(write(tmp_path, "analog_uw = 7.5\n"))]) == 0
+    out = capsys.readouterr().out
+    assert "logic_uw_per_column = 5.0000" in out
+    assert "power_uw = 12.5000" in out
+
+
+@pytest.mark.parametrize("done", [Done(1, "logic_uw = 40.0\n"), Done(0, "logic_uw = n/a\n"), Done(0, "")])
+def test_power_refuses_a_failed_or_unreadable_logic_figure(tmp_path, monkeypatch, done):
+    monkeypatch.setattr(power_total.subprocess, "run", lambda *args, **kwargs: done)
+    assert power_total.main([str(write(tmp_path, "analog_uw = 7.5\n"))]) == 1
+
+
+@pytest.mark.parametrize("codes", [(7, 36, 73, 146, 219, 255, 255, 36), (0, 0, 7, 36, 73, 146, 219, 220)])
+def test_conversion_refuses_a_run_without_both_endpoints(codes):
+    stimulus = stimuli.Stimulus(stimuli.LINEAR, (codes,), (0, 293), {})
+    with pytest.raises(measure.MeasureError, match="endpoints"):
+        levels.conversion(stimulus, [1.0 + 0.006 * code for code in codes])
+
+
 @pytest.mark.parametrize("after_high, after_low", [(1.0406, 1.0400), (1.0400, 1.0406)])
 def test_history_spread_in_both_orders(tmp_path, after_high, after_low):
     stimulus = stimuli.STIMULI["conv_linear"]
