@@ -33,6 +33,11 @@ VENV := $(BUILD_DIR)/venv
 # the datasheet plots read the model's records, the spec folder of a whole sign-off and one conv_gamma run at tt
 PLOT_RECORDS ?= doc/records
 PLOT_SPEC ?= $(BUILD_DIR)/signoff/khomet/spec
+# the plots name their runs: PLOT_SPEC_RUN must say which run the spec folder is from, as
+# "CI run of commit 1a2b3c4"; the records name theirs in their first lines unless PLOT_RECORDS_RUN does
+PLOT_SPEC_RUN ?=
+PLOT_RECORDS_RUN ?=
+PLOT_NAMES = --spec-run "$(PLOT_SPEC_RUN)" --records-run "$(PLOT_RECORDS_RUN)"
 PLOT_DIR  := $(BUILD_DIR)/plots
 PLOT_RUN  ?= $(PLOT_DIR)/signoff/spec/conv_gamma/tt
 PLOT_CORNERS := tt slow_cold fast_hot
@@ -102,10 +107,10 @@ doc/images/core_layout.png: layout/picture.py $(CORE_GDS)
 plots: doc/images/transfer.png doc/images/inl_dnl.png doc/images/settling.png
 
 doc/images/transfer.png: scripts/plots.py $(MODEL_RECORDS) $(SIGNOFF_POINTS) | $(VENV)/bin/python
-	$(VENV)/bin/python scripts/plots.py transfer $(PLOT_RECORDS) $(PLOT_SPEC) $@
+	$(VENV)/bin/python scripts/plots.py transfer $(PLOT_RECORDS) $(PLOT_SPEC) $@ $(PLOT_NAMES)
 
 doc/images/inl_dnl.png: scripts/plots.py $(MODEL_RECORDS) $(SIGNOFF_POINTS) | $(VENV)/bin/python
-	$(VENV)/bin/python scripts/plots.py inl-dnl $(PLOT_RECORDS) $(PLOT_SPEC) $@
+	$(VENV)/bin/python scripts/plots.py inl-dnl $(PLOT_RECORDS) $(PLOT_SPEC) $@ $(PLOT_NAMES)
 
 doc/images/settling.png: scripts/plots.py $(PLOT_DIR)/lines/lines.raw | $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plots.py settling $(PLOT_RUN) $(PLOT_DIR)/lines/lines.raw $@

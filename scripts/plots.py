@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -89,6 +90,23 @@ def read_record(folder, law, corner):
     return parse_record(path.read_text(), str(path))
 
 
+COMMIT = re.compile(r"\bat ([0-9a-f]{7,40}(?:-dirty)?)\s*$")
+
+
+def records_run(folder, laws):
+    """The run that wrote the records, from the commit that the first line of each names."""
+    commits = []
+    for law in laws:
+        for corner in CORNERS:
+            path = Path(folder) / f"model_{law}_{corner}.csv"
+            first = path.read_text().split("\n", 1)[0]
+            match = COMMIT.search(first)
+            if not match:
+                raise PlotError(f"{path}: the first line names no commit: {first!r}")
+            commits.append(match[1])
+    return "make model at " + " and ".join(dict.fromkeys(commits))
+
+
 # transistor points
 
 def bench_codes(bench):
@@ -110,10 +128,20 @@ def read_conversions(records, spec, laws):
     return models, points
 
 
+def run_names(records, laws, records_given, spec_given):
+    """The caption that names the runs behind a plot, and never a folder."""
+    if not spec_given.strip():
+        raise PlotError('name the run of the spec folder, as --spec-run "CI run of commit 1a2b3c4"')
+    model = records_given.strip() or records_run(records, laws)
+    return f"model: {model}; transistors: {spec_given.strip()}"
+
+
 # figures
 
-def save(figure, png, sources):
+def save(figure, png, sources, caption=""):
     """Write a figure as a PNG of 256 colours, which keeps a dense curve under 80 KB."""
+    if caption:
+        figure.supxlabel(caption, fontsize=7, color="dimgrey")
     figure.set_dpi(DPI)
     figure.canvas.draw()
     image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB").quantize(colors=256)
@@ -151,7 +179,7 @@ def plot_transfer(models, points, png, sources=""):
         code_axis(axis)
     axes[0].set_ylabel("line level (V)")
     corner_legend(axes[0], loc="upper left")
-    save(figure, png, sources)
+    save(figure, png, sources, caption=sources)
 
 
 def plot_inl_dnl(models, points, png, sources=""):
@@ -170,7 +198,7 @@ def plot_inl_dnl(models, points, png, sources=""):
         code_axis(axis)
         axis.axhline(0.0, color="grey", linewidth=0.5)
     corner_legend(inl, loc="best")
-    save(figure, png, sources)
+    save(figure, png, sources, caption=sources)
 
 
 # line waveforms
@@ -325,6 +353,9 @@ def main(argv=None):
         command.add_argument("records", help="folder of the model's records")
         command.add_argument("spec", help="spec folder of a signoff run")
         command.add_argument("png")
+        command.add_argument("--spec-run", default="", help='the spec folder\'s run, as "CI run of commit 1a2b3c4"')
+        command.add_argument("--records-run", default="",
+                             help="the records' run; by default the commits that their first lines name")
     lines = commands.add_parser("lines", help="rerun a conv_gamma run folder for its line waveforms")
     lines.add_argument("run", help="run folder with run.sp and cells.spice")
     lines.add_argument("raw", help="raw file to write; the rerun works in its folder")
@@ -337,11 +368,13 @@ def main(argv=None):
 
     try:
         if args.command == "transfer":
+            names = run_names(args.records, BENCHES, args.records_run, args.spec_run)
             models, points = read_conversions(args.records, args.spec, BENCHES)
-            plot_transfer(models, points, args.png, f"{args.records} and {args.spec}")
+            plot_transfer(models, points, args.png, names)
         elif args.command == "inl-dnl":
+            names = run_names(args.records, ["gamma"], args.records_run, args.spec_run)
             models, points = read_conversions(args.records, args.spec, ["gamma"])
-            plot_inl_dnl(models["gamma"], points["gamma"], args.png, f"{args.records} and {args.spec}")
+            plot_inl_dnl(models["gamma"], points["gamma"], args.png, names)
         elif args.command == "lines":
             rerun(args.run, args.raw, args.ngspice)
         else:
