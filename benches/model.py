@@ -146,7 +146,7 @@ def main():
         model.budget_text({"gamma": gamma, "linear": linear}, offsets, line_noise, line_sigma))
 
     rows = [("agreement_mv", agreement * 1e3),
-            ("agreement_code", codes[np.argmax(np.abs(ours - theirs))]),
+            ("agreement_code", int(codes[np.argmax(np.abs(ours - theirs))])),
             ("worst_gap_mv", abs(abs(model.worst(ours)) - abs(model.worst(theirs))) * 1e3),
             ("transistor_gamma_err_mv", abs(model.worst(theirs)) * 1e3),
             ("model_gamma_err_mv", abs(model.worst(ours)) * 1e3),
@@ -160,7 +160,7 @@ def main():
     rows += [(f"code_{code}_transistor_error_mv", error * 1e3) for code, error in zip(codes, theirs)]
     rows += [(f"code_{code}_difference_mv", difference * 1e3) for code, difference in zip(codes, ours - theirs)]
     for name, value in rows:
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 
