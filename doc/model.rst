@@ -5,7 +5,9 @@ The error model (khomet/model.py) gives the line level of all 256 codes of eithe
 corner, term by term, from block benches run at that corner. It exists because a transistor run of
 all 256 codes is far too long for CI. The command bench model (benches/model.py) runs the block
 benches through signoff's header and netlist, builds the model, and compares it with its own
-transistor run of the eight conv_gamma codes. Nothing in the model is fitted to that run.
+transistor run of eight gamma codes (0, 18, 45, 91, 128, 157, 200 and 255). Apart from the
+endpoints, which the endpoint correction needs, none of them is a conv_gamma code, because the
+model's form was developed against conv_gamma's codes. Nothing in the model is fitted to that run.
 
 The chain of terms
 ------------------
@@ -34,78 +36,126 @@ A code's line level is computed in four steps, one function each.
 Block benches
 -------------
 
+The benches take their cells from signoff's netlist. The core cell (th_inv, cap_array, ref_gen and
+out_pmos as drawn) has a layout in signoff/khomet.toml, so every deck that places the core, or the
+channel and khomet levels built on it, simulates the extracted core, capacitance only. A deck
+that places th_inv, cap_array, ref_gen or out_pmos on its own gets that block's schematic, and the
+line switch and the level shifters are always schematics.
+
 .. list-table::
    :header-rows: 1
-   :widths: 18 32 50
+   :widths: 16 30 18 36
 
    * - deck
      - what it runs
+     - netlist
      - what the model takes
    * - tm1.sp
      - th_inv's TM1, gate from 0.2 to 2.2 V and S from 0 to 1.2 V, T at vs and at vdd less 1.9 V
+     - th_inv schematic
      - P(g) at 10 nA, the current against q at each S from 0.2 to 0.9 V, less the leakage into S
        that the lowest gate shows, and DIBL
    * - spill.sp
-     - the drawn core on both staircases, from clock 290 to a few steps into the ramp, with the
+     - the core on both staircases, from clock 290 to a few steps into the ramp, with the
        controller's phases
+     - extracted core
      - S's rise over the last pedestal clock, and B at the ramp's start
    * - caps.sp
-     - the drawn core at 1 MHz, one node driven at a time
+     - the core at 1 MHz, one node driven at a time
+     - extracted core
      - C_S, the drain unit, C_T, CO and C_B
    * - clamp.sp
      - ref_gen with the clamp closed, B swept
+     - ref_gen schematic
      - the clamp's current against B
    * - chain.sp
-     - twelve drawn cores with the line switch and the line, each metering one step of its own
+     - twelve cores with the line switch and the line, each metering one step of its own
        size, then hold, restore and the drive window
+     - extracted core, tgate schematic
      - B after the restore, B at the end of the window and the line, against T's fall
    * - mismatch.sp
      - chain.sp with every column at code 128 of the linear staircase and the kit's mismatch models
+     - extracted core, tgate schematic
      - the line's sigma over twelve columns
    * - noise.sp
      - .noise without KLU at S while TM1 meters at 100 nA, across CO while TR is on, and at the
        line while TM2 meters at 130 nA, each from 10 kHz up
+     - th_inv, cap_array, ref_gen, out_pmos and tgate schematics
      - the line's noise, an estimate
    * - conversion.sp
      - eight columns on the gamma staircase, one line, the controller in d_cosim
+     - extracted core, ls and tgate schematics
      - the transistors' line levels, for agreement only
 
 Figures
 -------
 
-The bench prints agreement_mv, the difference in size between the model's worst endpoint-corrected
-error over the eight conv_gamma codes and the transistors' worst over the same codes. It also
-prints the largest difference at any one of those codes (code_difference_mv), the model's gamma
-INL and DNL over 256 codes, its linear INL, the noise estimate (noise_uv) and the mismatch sigma
+The model and the transistor run are both corrected to their own endpoints (codes 0 and 255),
+and agreement_mv is the largest difference between the two errors at any one of the run's codes.
+It bounds the specification's comparison of the worst errors, and it also fails a model whose
+error has the wrong sign or its worst at another code, which a comparison of sizes alone would
+pass. The bench prints the code where the largest difference sits (agreement_code), each code's
+error in the model, in the transistors and their difference, and the difference in size of the
+two worst errors (worst_gap_mv). It also prints the model's gamma INL and DNL over 256 codes,
+its linear INL (linear_inl_mv, a project row held to the specification's linearity limit, which
+the fault tgate_pmos_narrow must fail), the noise estimate (noise_uv) and the mismatch sigma
 (mismatch_sigma_mv). ``make model`` runs it at the three corners and writes the 256-code records
 of both staircases and the budgets to doc/records, and the budget table to the datasheet.
 
-The agreement at each corner, from ``make model`` at commit 567d9d3 (the records in doc/records
-name the same run):
+The agreement at each corner, from ``signoff sim signoff/khomet.toml model --corner CORNER`` at
+commit f5d06bc (tt) and 55d2e1d (slow_cold and fast_hot), whose model bench is the same. The
+difference is the model's error less the transistors', in mV.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - agreement
-     - largest difference at a code
-     - transistors' worst
-     - model's worst
-   * - tt
-     - 1.50 mV
-     - 1.88 mV
-     - 29.97 mV
-     - 31.46 mV
-   * - slow_cold
-     - 0.18 mV
-     - 1.37 mV
-     - 24.97 mV
-     - 24.79 mV
-   * - fast_hot
-     - 1.96 mV
-     - 2.22 mV
-     - 38.48 mV
-     - 40.43 mV
+   * - code
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 18
+     - -0.22
+     - -0.09
+     - -0.18
+   * - 45
+     - -0.44
+     - -0.19
+     - -0.41
+   * - 91
+     - -0.97
+     - -0.51
+     - -1.11
+   * - 128
+     - -1.37
+     - -0.72
+     - -1.77
+   * - 157
+     - -1.58
+     - -1.05
+     - -2.01
+   * - 200
+     - -1.98
+     - -1.18
+     - -2.35
+   * - agreement
+     - 1.98
+     - 1.18
+     - 2.35
+   * - transistors' worst
+     - -30.21 (code 157)
+     - 24.58 (code 45)
+     - -38.62 (code 157)
+   * - model's worst
+     - -31.79 (code 157)
+     - 24.40 (code 45)
+     - -40.63 (code 157)
+   * - model's linear INL, 256 codes
+     - 1.90
+     - 5.75
+     - 1.57
+
+The difference has one sign and grows towards the top of the staircase, so the model's line
+bows below the transistors' there by about 2 mV.
 
 What the model leaves out
 -------------------------

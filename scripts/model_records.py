@@ -25,7 +25,7 @@ TERMS = [("lag", "TM1's lag, with the drain (body effect and DIBL included)"),
          ("coupling", "TM2's gate coupling and leakage at B in the window"),
          ("output", "TM2's threshold and metering lag"),
          ("total", "the model's total")]
-FIGURES = [("agreement_mv", "agreement with its own transistor run", "mV"),
+FIGURES = [("agreement_mv", "agreement with its own transistor run, code by code", "mV"),
            ("transistor_gamma_err_mv", "transistors' worst gamma error, 8 codes", "mV"),
            ("model_gamma_err_mv", "model's worst gamma error, same 8 codes", "mV"),
            ("gamma_inl_mv", "model's gamma INL, 256 codes", "mV"),
