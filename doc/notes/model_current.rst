@@ -4,7 +4,7 @@ TM1's current in the error model
 The first form of the model fitted TM1's sweep with the moderate-inversion form of the lag law
 (pinch-off (g - VT)/n plus a body term, current i_s ln^2(1 + exp(q/2))). Its held S ran up to
 6.3 mV above the transistors' at code 255 at tt, which moved the endpoint and put the model's
-worst gamma error 5 mV off the transistors' own.
+worst gamma error 5 mV off the transistors' own. The run of these figures is not recorded.
 
 Cause
 -----
@@ -20,5 +20,5 @@ Fix
 The model now takes the pinch-off as the gate at which TM1 carries 10 nA at each S of the
 sweep, and the current as a table against q at each S level, blended between levels
 (``Tm1`` and ``Meter`` in khomet/model.py). Held S then came within 1.8 mV of the transistors'
-at code 255 at tt and within 0.3 mV below code 182 (run by hand on the model's own transistor run
-at tt, at the commit that added the error model).
+at code 255 at tt and within 0.3 mV below code 182. The model bench prints no held S, and the
+run of that comparison is not recorded.

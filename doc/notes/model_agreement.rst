@@ -1,0 +1,30 @@
+The error model's agreement
+===========================
+
+The model bench judged the model by the difference in size between its worst endpoint-corrected
+gamma error and the transistors' worst, over conv_gamma's eight codes. A model whose error had the
+wrong sign, or its worst at another code, passed that check, and so did one that matched the
+transistors only on the codes its form had been developed against.
+
+Cause
+-----
+
+A comparison of two worst values throws away where and with which sign each occurs. The model's
+own transistor run also converted conv_gamma's codes, against which the model's form was
+developed, so it never tested the model between them.
+
+Fix
+---
+
+agreement_mv is now the largest difference between the model's error and the transistors' at the
+same code, which bounds the old comparison. The transistor run converts codes 0, 18, 45, 91,
+128, 157, 200 and 255 instead, away from conv_gamma's except for the endpoints. With
+``signoff sim signoff/khomet.toml model --corner CORNER`` at commit f5d06bc (tt) and 55d2e1d
+(slow_cold and fast_hot) the agreement is 1.98, 1.18 and 2.35 mV, each at code 200, where the
+model's error sits below the transistors'.
+
+No row of the model bench caught a circuit fault either. With the line switch's PMOS ten times
+narrower (tests/faults/tgate_pmos_narrow.patch on a copy of commit 28882b4, the same command at
+tt), the agreement stayed at 2.91 mV and met its row, although the model's linear INL went from
+1.90 to 17.15 mV. The model's linear INL is now a row held to the linearity limit, and that fault
+is planted against it.
