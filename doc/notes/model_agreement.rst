@@ -25,6 +25,6 @@ model's error sits below the transistors'.
 
 No row of the model bench caught a circuit fault either. With the line switch's PMOS ten times
 narrower (tests/faults/tgate_pmos_narrow.patch on a copy of commit 28882b4, the same command at
-tt), the agreement stayed at 2.91 mV and met its row, although the model's linear INL went from
-1.90 to 17.15 mV. The model's linear INL is now a row held to the linearity limit, and that fault
-is planted against it.
+tt), the agreement stayed at 2.91 mV and met its row, although the model's linear INL was
+17.15 mV against 1.90 mV on the product (f5d06bc at tt). The model's linear INL is now a row held
+to the linearity limit, and that fault is planted against it.
