@@ -131,7 +131,8 @@ def read_conversions(records, spec, laws):
 def run_names(records, laws, records_given, spec_given):
     """The caption that names the runs behind a plot, and never a folder."""
     if not spec_given.strip():
-        raise PlotError('name the run of the spec folder, as --spec-run "CI run of commit 1a2b3c4"')
+        raise PlotError('name the run of the spec folder, as --spec-run "CI run of commit 1a2b3c4" '
+                        '(PLOT_SPEC_RUN for make plots)')
     model = records_given.strip() or records_run(records, laws)
     return f"model: {model}; transistors: {spec_given.strip()}"
 
