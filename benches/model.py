@@ -146,7 +146,7 @@ def main():
         model.budget_text({"gamma": gamma, "linear": linear}, offsets, line_noise, line_sigma))
 
     rows = [("agreement_mv", agreement * 1e3),
-            ("agreement_code", int(codes[np.argmax(np.abs(ours - theirs))])),
+            ("agreement_code", model.agreement_code(codes, ours, theirs)),
             ("worst_gap_mv", abs(abs(model.worst(ours)) - abs(model.worst(theirs))) * 1e3),
             ("transistor_gamma_err_mv", abs(model.worst(theirs)) * 1e3),
             ("model_gamma_err_mv", abs(model.worst(ours)) * 1e3),

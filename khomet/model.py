@@ -388,3 +388,9 @@ def agreement(ours, theirs):
     if not (np.all(np.isfinite(ours)) and np.all(np.isfinite(theirs))):
         raise ModelError("an error that is not a number")
     return float(np.abs(ours - theirs).max())
+
+
+def agreement_code(codes, ours, theirs):
+    """The code where the model and the transistors differ most."""
+    agreement(ours, theirs)
+    return int(np.asarray(codes)[np.argmax(np.abs(np.asarray(ours) - np.asarray(theirs)))])

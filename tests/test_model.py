@@ -102,6 +102,11 @@ def test_agreement_is_the_largest_difference_at_one_code_in_both_orders(ours, th
     assert model.agreement(np.array(ours), np.array(theirs)) == pytest.approx(0.002)
 
 
+@pytest.mark.parametrize("ours, code", [([0, 0.002, -0.003, 0], 128), ([0, -0.003, 0.002, 0], 45)])
+def test_agreement_code_is_where_the_difference_is_largest_in_both_orders(ours, code):
+    assert model.agreement_code([0, 45, 128, 255], np.array(ours), np.zeros(4)) == code
+
+
 def test_agreement_fails_a_flipped_sign():
     theirs = np.array([0, 0.030, -0.010, 0])
     assert model.agreement(-theirs, theirs) == pytest.approx(0.060)
