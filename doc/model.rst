@@ -103,8 +103,7 @@ the fault tgate_pmos_narrow must fail), the noise estimate (noise_uv) and the mi
 of both staircases and the budgets to doc/records, and the budget table to the datasheet.
 
 The agreement at each corner, from ``signoff sim signoff/khomet.toml model --corner CORNER`` at
-commit f5d06bc (tt) and 55d2e1d (slow_cold and fast_hot), whose model bench is the same. The
-difference is the model's error less the transistors', in mV.
+commit a4868f1. The difference is the model's error less the transistors', in mV.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ capacitance, which is a few millivolts across the codes. The chain bench's colum
 large step, so their B at the hold follows their own current, not the conversion's, and its
 lowest column, where TM1 is off, had crept up to 0.39 V. These levels are B before the hold in
 the model bench's transistor run and in its chain bench, and the weight comes from its
-capacitance bench, all in ``signoff sim signoff/khomet.toml model --corner tt`` at commit f5d06bc
+capacitance bench, all in ``signoff sim signoff/khomet.toml model --corner tt`` at commit a4868f1
 (0.295 V, 0.144 V, 0.386 V and 0.053).
 
 Fix
