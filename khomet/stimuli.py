@@ -15,6 +15,8 @@ ABSOLUTE_TC = 1 / (27 + 273.15)
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
+# the model's own transistor run keeps clear of conv_gamma's codes, except the endpoints
+MODEL_CODES = [0, 18, 45, 91, 128, 157, 200, 255]
 LINEAR_CODES = [0, 0, 7, 36, 73, 146, 219, 255]
 # column 0 at code 146 on three lines, its neighbours at code 0 twice and then four clocks ahead of it
 VICTIM_CODE = 146
@@ -174,7 +176,7 @@ STIMULI = {
     "conv_gamma": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (1, 293), _LEVELS),
     "conv_linear": Stimulus(LINEAR, (HISTORY, LINEAR_CODES), (1, 293), _LEVELS),
     "power": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (2, 1), _POWER),
-    "model_gamma": Stimulus(GAMMA, (GAMMA_CODES,), (0, 293), {"t_level": (0, 292, 40.0)}),
+    "model_gamma": Stimulus(GAMMA, (MODEL_CODES,), (0, 293), {"t_level": (0, 292, 40.0)}),
     "crosstalk": Stimulus(GAMMA, (QUIET, QUIET, BUSY), (2, 293), {"t_quiet": (1, 292, 40.0), "t_busy": (2, 292, 40.0)}),
     "thresh": Stimulus(LINEAR, ((128,) * 8,), (0, 293), {"t_level": (0, 292, 40.0)}),
     "hold": Stimulus(LINEAR, ((0, 128, 255, 0, 128, 255, 0, 255),), (0, 294),
