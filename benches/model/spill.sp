@@ -10,8 +10,8 @@ cvb vb 0 100p
 * staircases and drains through the rig's source impedance
 rgamma gamma_src ramp_gamma 500
 rlinear linear_src ramp_linear 500
-rdrain_gamma drain_gamma_src drain_gamma 1k
-rdrain_linear drain_linear_src drain_linear 1k
+rdrain_gamma drain_gamma_src drain_gamma 100
+rdrain_linear drain_linear_src drain_linear 100
 rkp1 kp1_src kp1 100
 rkr kr_src kr_b 100
 rkb kb_src kb 100
