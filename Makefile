@@ -39,7 +39,7 @@ PLOT_CORNERS := tt slow_cold fast_hot
 MODEL_RECORDS := $(foreach law,gamma linear,$(foreach corner,$(PLOT_CORNERS),$(PLOT_RECORDS)/model_$(law)_$(corner).csv))
 SIGNOFF_POINTS := $(foreach bench,conv_gamma conv_linear,$(foreach corner,$(PLOT_CORNERS),$(PLOT_SPEC)/$(bench)/$(corner)/post.log))
 
-.PHONY: all build stimuli cosim synth layout layout-png plots tables model main logic gatesim flow test signoff $(BENCHES) clean
+.PHONY: all build stimuli cosim synth layout layout-png plots tables model lag main logic gatesim flow test signoff $(BENCHES) clean
 
 all: build
 
@@ -149,6 +149,20 @@ model: build
 	rm -rf $(MODEL_DIR)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out $(MODEL_DIR) || true
 	$(VENV)/bin/python scripts/model_records.py $(MODEL_DIR)/spec/model doc/records
+
+# TM1's lag law of Gamma conversion attempts, outside the sign-off: its one-column benches and the
+# two conversion benches at the three corners, the gamma staircase's column at the headroom
+# crossing, then the fit, which prints the law's misfit and the best gamma figures it allows.
+# benches/lag.toml is not in signoff/, so CI never runs these benches. signoff sim exits 1 on the
+# gamma rows, so the script checks that every run wrote its readings.
+LAG_DIR := $(BUILD_DIR)/lag
+LAG_BENCHES := lag_linear_60 lag_linear_0 lag_gamma_60 lag_gamma conv_linear conv_gamma
+lag: build
+	rm -rf $(LAG_DIR)
+	$(SIGNOFF) sim benches/lag.toml $(LAG_BENCHES) --corner tt,slow_cold,fast_hot -j 2 --out $(LAG_DIR)/corners || true
+	$(SIGNOFF) sim benches/lag.toml lag_gamma --corner fast_hot --at vdd=3.0 --out $(LAG_DIR)/crossing || true
+	$(VENV)/bin/python scripts/lag_law.py $(LAG_DIR)/corners/spec $(LAG_DIR)/crossing/spec > $(LAG_DIR)/law.txt; \
+	  status=$$?; cat $(LAG_DIR)/law.txt; exit $$status
 
 # the logic benches on the synthesised netlist, zero delay
 gatesim: $(SYNTH_NET)

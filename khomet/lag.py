@@ -71,11 +71,10 @@ class Law:
             before = level
         return held
 
-    def errors(self, levels, first_step, pedestal, drain=0.0, swing=1.0, chain=0.0):
-        """Line errors after endpoint correction, for a line swing and the chain's bow."""
-        levels = _levels(levels)
-        held = self.samples(levels, first_step, pedestal, drain)
-        return endpoint_errors(levels, held) * swing / (levels[-1] - levels[0]) + chain_bow(held, chain)
+    def sources(self, held, drain=0.0):
+        """S itself at each code: the held charge less what the drain has drawn by then."""
+        held = _levels(held)
+        return held - drain * (np.arange(len(held)) + self.sample) / RAMP_STEPS
 
 
 class _Flow:
@@ -119,13 +118,91 @@ def _levels(levels):
 
 
 def endpoint_errors(levels, samples):
-    """Error of each sample after the gain and offset that map the first and last codes onto the staircase."""
+    """Error of each sample after the gain and offset that map the first and last codes onto the
+    staircase, in the samples' own volts, as the conversion benches take the line's."""
     levels, samples = _levels(levels), _levels(samples)
     if len(levels) != len(samples):
         raise LagError("as many samples as levels are needed")
     if samples[-1] == samples[0] or levels[-1] == levels[0]:
         raise LagError("the samples or the staircase have no span")
-    return -np.array(measure.endpoint_errors(list(samples), list(levels)))
+    return np.array(measure.endpoint_errors(list(levels), list(samples)))
+
+
+@dataclasses.dataclass(frozen=True)
+class Chain:
+    """The line from the held charge: gain in line volts for each held volt, and the chain's bow."""
+
+    gain: float
+    bow: float
+
+    def errors(self, levels, held):
+        """Line errors after endpoint correction, for the held S at the staircase's levels."""
+        return self.gain * endpoint_errors(levels, held) + chain_bow(_levels(held), self.bow)
+
+    def swing(self, held):
+        return self.gain * (held[-1] - held[0])
+
+
+def fit_chain(levels, held, line_levels):
+    """Chain that, with the law's held S, best gives a bench's line levels, and its largest misfit.
+
+    The gain maps the end codes exactly; the bow takes the rest by least squares.
+    """
+    levels, held, line_levels = _levels(levels), _levels(held), _levels(line_levels)
+    if not len(levels) == len(held) == len(line_levels):
+        raise LagError("one held level and one line level are needed for each staircase level")
+    gain = (line_levels[-1] - line_levels[0]) / (held[-1] - held[0])
+    rest = endpoint_errors(levels, line_levels) - gain * endpoint_errors(levels, held)
+    shape = chain_bow(held, 1.0)
+    if np.dot(shape, shape) == 0:
+        raise LagError("no code between the ends to fit the bow on")
+    bow = float(np.dot(shape, rest) / np.dot(shape, shape))
+    return Chain(gain, bow), float(np.abs(rest - bow * shape).max())
+
+
+@dataclasses.dataclass(frozen=True)
+class Headroom:
+    """T over the ramp, falling by ratio times the rise of the held charge from its level at the first clock."""
+
+    start: float
+    ratio: float
+
+    def least(self, held, source):
+        """Least T less S over the ramp."""
+        held, source = _levels(held), _levels(source)
+        return float(np.min(self.start - self.ratio * (held - held[0]) - source))
+
+    def lowered(self, volts):
+        return Headroom(self.start - volts, self.ratio)
+
+
+def fit_headroom(runs):
+    """Headroom from runs of (held S, T) at each clock, and the largest misfit of T."""
+    if not runs:
+        raise LagError("no run to fit the headroom on")
+    runs = [(_levels(held), _levels(top)) for held, top in runs]
+    if any(len(held) != len(top) for held, top in runs):
+        raise LagError("every run needs one T for each held S")
+    rise = np.concatenate([held - held[0] for held, _ in runs])
+    fall = np.concatenate([top[0] - top for _, top in runs])
+    ratio = float(np.dot(rise, fall) / np.dot(rise, rise))
+    if ratio <= 0:
+        raise LagError("T does not fall as S rises")
+    start = float(np.mean([top[0] for _, top in runs]))
+    misfit = max(float(np.abs(top - (top[0] - ratio * (held - held[0]))).max()) for held, top in runs)
+    return Headroom(start, ratio), misfit
+
+
+def best(figure, candidates):
+    """The candidate of smallest figure, with that figure; candidates whose figure is None are left out."""
+    found = None
+    for candidate in candidates:
+        value = figure(candidate)
+        if value is not None and (found is None or value < found[1]):
+            found = (candidate, value)
+    if found is None:
+        raise LagError("no candidate meets the bounds")
+    return found
 
 
 @dataclasses.dataclass(frozen=True)
@@ -161,17 +238,3 @@ def fit(runs, ut, guess=(0.55, 1.3, 0.0, 0.07)):
     if not result.success:
         raise LagError(f"the fit did not converge: {result.message}")
     return law(result.x), float(np.abs(result.fun).max())
-
-
-def fit_chain(law, levels, first_step, pedestal, codes, line_levels, drain=0.0):
-    """Chain bow that, added to the law, best gives a bench's line errors at its codes."""
-    levels = _levels(levels)
-    line_levels = _levels(line_levels)
-    codes = np.asarray(codes, dtype=int)
-    if len(codes) != len(line_levels) or codes[0] != 0 or codes[-1] != len(levels) - 1:
-        raise LagError("the bench's codes must run from the first code to the last, one line level each")
-    measured = endpoint_errors(levels[codes], line_levels) * (line_levels[-1] - line_levels[0]) / (levels[-1] - levels[0])
-    held = law.samples(levels, first_step, pedestal, drain)
-    predicted = endpoint_errors(levels, held)[codes] * (line_levels[-1] - line_levels[0]) / (levels[-1] - levels[0])
-    bow = chain_bow(held, 1.0)[codes]
-    return float(np.dot(bow, measured - predicted) / np.dot(bow, bow))

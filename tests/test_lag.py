@@ -69,13 +69,99 @@ def test_a_higher_pedestal_starts_with_more_lag():
 
 def test_endpoint_error_sign_follows_the_sample():
     levels = np.array([0.0, 1.0, 2.0])
-    assert lag.endpoint_errors(levels, np.array([0.0, 0.6, 1.0]))[1] == pytest.approx(0.2)
-    assert lag.endpoint_errors(levels, np.array([0.0, 0.4, 1.0]))[1] == pytest.approx(-0.2)
+    assert lag.endpoint_errors(levels, np.array([0.0, 0.6, 1.0]))[1] == pytest.approx(0.1)
+    assert lag.endpoint_errors(levels, np.array([0.0, 0.4, 1.0]))[1] == pytest.approx(-0.1)
+
+
+def test_sources_take_off_the_drained_charge():
+    law = weak()
+    held = np.full(4, 1.0)
+    drain = 0.256
+    assert law.sources(held, drain) == pytest.approx(1.0 - 0.001 * (np.arange(4) + 0.5))
+    assert law.sources(held) == pytest.approx(held)
 
 
 def test_chain_bow_peaks_at_mid_line():
     bow = lag.chain_bow(np.array([0.0, 0.5, 1.0]), 0.04)
     assert bow == pytest.approx([0.0, 0.01, 0.0])
+
+
+# chain to the line
+
+def chain_case(gain, bow):
+    levels = np.linspace(0.83, 1.61, 8)
+    held = 0.2 + 0.6 * ((levels - levels[0]) / 0.78) ** 1.1
+    line = 0.9 + gain * held + lag.chain_bow(held, bow)
+    return levels, held, line
+
+
+@pytest.mark.parametrize("bow", [0.04, -0.04])
+def test_fit_chain_recovers_gain_and_bow(bow):
+    levels, held, line = chain_case(2.8, bow)
+    chain, misfit = lag.fit_chain(levels, held, line)
+    assert chain.gain == pytest.approx(2.8, rel=1e-9)
+    assert chain.bow == pytest.approx(bow, rel=1e-9)
+    assert misfit < 1e-12
+    assert chain.errors(levels, held) == pytest.approx(lag.endpoint_errors(levels, line), abs=1e-12)
+    assert chain.swing(held) == pytest.approx(line[-1] - line[0])
+
+
+def test_fit_chain_misfit_is_the_largest_left():
+    levels, held, line = chain_case(2.8, 0.04)
+    line[3] += 0.002
+    _, misfit = lag.fit_chain(levels, held, line)
+    assert 0.001 < misfit < 0.002
+
+
+def test_fit_chain_refuses_bad_input():
+    levels, held, line = chain_case(2.8, 0.04)
+    with pytest.raises(lag.LagError):
+        lag.fit_chain(levels, held, line[:-1])
+    with pytest.raises(lag.LagError):
+        lag.fit_chain(levels, np.where(np.arange(8) < 7, held[0], held), line)
+    line[2] = float("nan")
+    with pytest.raises(lag.LagError):
+        lag.fit_chain(levels, held, line)
+
+
+# headroom
+
+def test_fit_headroom_recovers_ratio_and_start():
+    rise = np.linspace(0.0, 0.6, 256)
+    runs = [(0.1 + rise, 3.2 - 2.9 * rise), (0.2 + 0.8 * rise, 3.2 - 2.9 * 0.8 * rise)]
+    headroom, misfit = lag.fit_headroom(runs)
+    assert headroom.ratio == pytest.approx(2.9)
+    assert headroom.start == pytest.approx(3.2)
+    assert misfit < 1e-12
+    assert headroom.least(0.1 + rise, 0.1 + rise) == pytest.approx(3.2 - 2.9 * 0.6 - 0.7)
+    assert headroom.lowered(0.6).least(0.1 + rise, 0.1 + rise) == pytest.approx(3.2 - 0.6 - 2.9 * 0.6 - 0.7)
+
+
+def test_headroom_least_is_found_at_either_end():
+    headroom = lag.Headroom(start=2.0, ratio=0.0)
+    held = np.zeros(3)
+    assert headroom.least(held, np.array([0.5, 0.2, 0.1])) == pytest.approx(1.5)
+    assert headroom.least(held, np.array([0.1, 0.2, 0.5])) == pytest.approx(1.5)
+
+
+def test_fit_headroom_refuses_bad_runs():
+    rise = np.linspace(0.0, 0.6, 16)
+    with pytest.raises(lag.LagError):
+        lag.fit_headroom([])
+    with pytest.raises(lag.LagError):
+        lag.fit_headroom([(rise, 3.0 - rise[:-1])])
+    with pytest.raises(lag.LagError):
+        lag.fit_headroom([(rise, 3.0 + rise)])
+
+
+# search
+
+def test_best_takes_the_smallest_in_either_order():
+    figures = {"a": 3.0, "b": 1.0, "c": None}
+    assert lag.best(figures.get, ["a", "b", "c"]) == ("b", 1.0)
+    assert lag.best(figures.get, ["c", "b", "a"]) == ("b", 1.0)
+    with pytest.raises(lag.LagError):
+        lag.best(figures.get, ["c"])
 
 
 # fit
@@ -113,10 +199,3 @@ def test_fit_refuses_mismatched_runs():
 def test_endpoint_errors_need_a_span():
     with pytest.raises(lag.LagError):
         lag.endpoint_errors(np.array([0.0, 1.0, 2.0]), np.array([1.0, 1.0, 1.0]))
-
-
-def test_fit_chain_needs_the_endpoint_codes():
-    law = weak()
-    levels = np.linspace(0.83, 1.61, 256)
-    with pytest.raises(lag.LagError):
-        lag.fit_chain(law, levels, 0.03, 0.06, [36, 73, 255], [1.1, 1.2, 2.6])

@@ -1,0 +1,132 @@
+"""Tests of the lag law's script on run folders written from a known law."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import lag_law  # noqa: E402
+from khomet import lag, stimuli  # noqa: E402
+
+TRUTH = {"tt": (0.553, 1.309, 0.016, 0.073), "slow_cold": (0.629, 1.313, 0.017, 0.055),
+         "fast_hot": (0.462, 1.305, 0.015, 0.092)}
+GAIN = 2.8
+BOW = 0.04
+START = 3.2
+RATIO = 2.9
+
+
+def truth(corner):
+    return lag.Law(*TRUTH[corner], lag.thermal_voltage(lag_law.CORNERS[corner]))
+
+
+def write_run(folder, source, top):
+    folder.mkdir(parents=True)
+    rows = [f"s_{clock} = {value:.9e}" for clock, value in enumerate(source)]
+    rows += [f"t_{clock} = {value:.9e}" for clock, value in enumerate(top)]
+    (folder / "run.log").write_text("\n".join(rows) + "\n")
+
+
+def write_lines(folder, bench, held):
+    folder.mkdir(parents=True)
+    codes = lag_law.bench_codes(bench)
+    line = 0.9 + GAIN * held[codes] + lag.chain_bow(held[codes], BOW)
+    (folder / "post.log").write_text("".join(f"code_{code}_line_v = {level:.9f}\n" for code, level in zip(codes, line)))
+
+
+def write_corner(spec, crossing, corner):
+    law = truth(corner)
+    celsius = lag_law.CORNERS[corner]
+    for bench, stair in lag_law.FITTED.items():
+        held = law.samples(lag_law.levels_of(stair), stair.first_step, stair.pedestal_at(celsius))
+        write_run(spec / bench / corner, held, START - RATIO * (held - held[0]))
+
+    stair, pedestal, drain = lag_law.gamma_design(stimuli.GAMMA.pedestal, stimuli.GAMMA.drain, celsius)
+    held = law.samples(lag_law.levels_of(stair), stair.first_step, pedestal, drain)
+    source = law.sources(held, drain)
+    write_run(spec / "lag_gamma" / corner, source, START - RATIO * (held - held[0]))
+    if corner == lag_law.CROSSING_CORNER:
+        lowered = lag_law.CORNER_VDD - lag_law.CROSSING_VDD
+        write_run(crossing / "lag_gamma" / corner, source, START - lowered - RATIO * (held - held[0]))
+    write_lines(spec / "conv_gamma" / corner, "conv_gamma", held)
+
+    linear = law.samples(lag_law.levels_of(stimuli.LINEAR), stimuli.LINEAR.first_step, stimuli.LINEAR.pedestal_at(celsius))
+    write_lines(spec / "conv_linear" / corner, "conv_linear", linear)
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    root = tmp_path_factory.mktemp("lag")
+    spec, crossing = root / "spec", root / "crossing"
+    for corner in lag_law.CORNERS:
+        write_corner(spec, crossing, corner)
+    return spec, crossing
+
+
+@pytest.fixture
+def coarse(monkeypatch):
+    monkeypatch.setattr(lag_law, "PEDESTALS", np.arange(0.0, 0.21, 0.05))
+    monkeypatch.setattr(lag_law, "DRAINS", np.arange(0.0, 2.1, 0.5))
+    monkeypatch.setattr(lag_law, "FINE_STEPS", 1)
+
+
+def test_known_law_is_recovered(runs):
+    corner = lag_law.Corner(runs[0], "tt")
+    assert corner.law.slope == pytest.approx(TRUTH["tt"][1], rel=1e-3)
+    assert corner.law_misfit < 1e-5
+    assert corner.chain.gain == pytest.approx(GAIN, rel=1e-3)
+    assert corner.chain.bow == pytest.approx(BOW, rel=1e-2)
+    assert corner.headroom.ratio == pytest.approx(RATIO, rel=1e-6)
+    assert corner.headroom.start == pytest.approx(START)
+
+
+def test_held_out_runs_agree_with_a_true_law(runs):
+    spec, crossing = runs
+    corner = lag_law.Corner(spec, "fast_hot")
+    out = lag_law.held_out(corner, spec, crossing)
+    assert out["s_misfit"] < 1e-4
+    assert out["line_misfit"] < 1e-4
+    assert out["worst"][1] == out["worst_measured"][1]
+    assert out["swing"] == pytest.approx(out["swing_measured"], rel=1e-3)
+    assert out["headroom"] == pytest.approx(out["headroom_measured"], abs=1e-4)
+    assert out["crossing_headroom"] == pytest.approx(out["crossing_headroom_measured"], abs=1e-4)
+    assert out["crossing_headroom"] == pytest.approx(out["headroom"] - 0.6, abs=1e-9)
+
+
+def test_search_holds_the_headroom(runs, coarse):
+    spec, _ = runs
+    corner = lag_law.Corner(spec, "tt")
+    hot = lag_law.Corner(spec, "fast_hot")
+    alone = lag_law.search(corner, hot, [0.0])
+    drained = lag_law.search(corner, hot, lag_law.DRAINS)
+    assert alone["drain"] == 0.0
+    assert drained["headroom"] >= lag_law.LEAST_HEADROOM
+    assert abs(drained["worst"][0]) <= abs(alone["worst"][0])
+
+
+def test_report_names_in_and_out_of_sample(runs, coarse):
+    text = lag_law.report(*runs)
+    assert text.count("in sample:") == 3
+    assert text.count("out of sample:") == 3
+    assert "best pedestal alone" in text and "best pedestal and drain within the headroom" in text
+
+
+def test_missing_run_fails(runs, tmp_path, coarse):
+    spec, crossing = runs
+    assert lag_law.main([str(spec), str(tmp_path / "nothing")]) == 1
+
+
+def test_garbled_reading_fails(runs, tmp_path):
+    spec, _ = runs
+    folder = tmp_path / "spec"
+    for corner in lag_law.CORNERS:
+        for bench in lag_law.FITTED:
+            source = spec / bench / corner / "run.log"
+            target = folder / bench / corner / "run.log"
+            target.parent.mkdir(parents=True)
+            target.write_text(source.read_text().replace("s_100 = ", "s_100 = nan "))
+    with pytest.raises(lag_law.measure.MeasureError):
+        lag_law.Corner(folder, "tt")
