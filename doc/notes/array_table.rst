@@ -27,3 +27,12 @@ The fault that moves the model's figures is a narrow PMOS in the line switch ins
 (tests/faults/tgate_pmos_narrow.patch), which the chain bench drives through. The array script
 is not changed; a new arrangement of the array needs its routing checked by DRC and LVS in
 signoff/khomet_core.toml, as the drawn table has been.
+
+Runs
+----
+
+Both trials ran on copies of the project with the unit moved in the array table and in
+cap_array.sp: the model's chain bench for the west unit, and ``signoff extract
+signoff/khomet.toml core`` for the east one. The command and corner of the chain bench's run and
+the commit of both are not recorded, and the patched copies were not kept. The fault that took
+their place went in with commit 9fe9f58.

@@ -27,5 +27,6 @@ Runs
 
 ``signoff run signoff/khomet_core.toml --only drc,lvs`` after each change, on scratch
 configurations of the same cell; the D trial used a copy of cap_array.sp with ``XCM12 s dr``
-and passed DRC and LVS once the drops moved to Metal4. The final figures are in Khomet core
-layout, section Verification.
+and passed DRC and LVS once the drops moved to Metal4. The commits of these runs are not
+recorded. The fixes went in with the drawn core in commit c6c6d45, and the drain unit in commit
+7f08111. The final figures are in Khomet core layout, section Verification.

@@ -14,3 +14,9 @@ Fix
 text no longer matches, rather than writing a copy that may be wrong. With the copy a 70-bit
 probe mapped every bit. vlnggen also exits 0 after a failed build, so the rule checks that the
 library was made.
+
+Runs
+----
+
+The 36-bit and 70-bit probes were small d_cosim decks run with ngspice before commit 34749eb,
+which brought the corrected shim in. They were not kept.

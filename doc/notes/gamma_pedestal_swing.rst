@@ -24,4 +24,5 @@ Runs
 ----
 
 ``signoff sim signoff/khomet.toml conv_gamma`` at tt, slow_cold and fast_hot, commit 022422f,
-against the same runs at commit 6fac986.
+against the same runs at tt and slow_cold at commit 6fac986. The fast_hot run at 6fac986 timed
+out, so that corner has no figure from before the change.

@@ -25,5 +25,7 @@ Runs
 ----
 
 ``signoff sim signoff/khomet.toml conv_linear --corner tt`` with the 0.6 um and the 8 um PMOS,
-both with the eight-clock precharge. ``signoff sim signoff/khomet.toml hold --corner fast_hot``
-with the 8 um PMOS gave a line drift of 0.02 mV, and tgate_ron at fast_hot gives the 20 pA.
+both with the eight-clock precharge, and ``signoff sim signoff/khomet.toml hold --corner
+fast_hot`` with the 8 um PMOS, which gave a line drift of 0.02 mV. The commit of these runs is
+not recorded. In the CI run of commit 83e9f31 (README), hold_line is 0.027 mV and tgate_leakage
+24.2 pA at fast_hot.

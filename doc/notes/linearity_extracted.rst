@@ -38,3 +38,6 @@ Runs
   c6c6d45 with the staircase stimuli, rig and khomet/stimuli.py of commit c246c19.
 - ``signoff run signoff/khomet_core.toml`` in ``.ci/run`` from a clean clone of commit 8028cb4:
   2.173, 5.520 and 1.313 mV at tt, slow_cold and fast_hot, SIGNOFF PASS.
+- ``signoff extract signoff/khomet.toml core`` at commit 7d6ef86, for the capacitances above:
+  77 fF on S, 43 fF on B and 22 fF on T to vss, and 19 fF from T to B. That core has the drain
+  unit, which the core of c6c6d45 did not have, and the extraction of c6c6d45 was not kept.

@@ -56,16 +56,21 @@ at 85 C). The gamma staircase has its own pedestal and law.
      - 7.4 mV
      - 2.3 mV
 
-The first row is from copies of the run decks of commit 909443f with the staircase rewritten
-(tt and slow_cold) and ``signoff sim signoff/khomet.toml conv_linear --corner fast_hot`` at
-commit c246c19. The second row is ``signoff sim signoff/khomet.toml conv_linear`` at each corner
+The first row is from the decks that signoff wrote for conv_linear at tt and slow_cold at commit
+909443f, with their staircase include replaced by the 48 mV pedestal and 0.74 V span of commit
+c246c19 and run with ngspice, and from ``signoff sim signoff/khomet.toml conv_linear --corner
+fast_hot`` at commit c246c19. The second row is ``signoff sim signoff/khomet.toml conv_linear`` at each corner
 at commit faf45c6. At slow_cold the largest error is now at the top codes (+7.4 mV
 at code 219), which the pedestal does not reach.
 
 Runs
 ----
 
-A one-column development deck with ideal phase sources and the same core blocks, run by hand
-in ngspice outside the project, codes 0 to 255 in 11 to 15 points, with a 0.72 V span for the
-20 mV case and 0.76 V for the corner sweep. It was not kept, because conv_linear now carries the
-check on the whole circuit.
+The 20 mV case and the pedestal sweep (62 mV of bow, 4.8 mV at code 1, the flattest transfer at
+60 mV, and -14.8 and +19.5 mV at the corners) come from a one-column development deck with ideal
+phase sources and the same core blocks, run with ngspice outside signoff on codes 0 to 255 in 11
+to 15 points, with a 0.72 V span for the 20 mV case and 0.76 V for the corner sweep. That deck
+was not kept and its runs are not recorded, so these figures cannot be rerun as they stand.
+conv_linear carries the check on the whole circuit, and the lag law's one-column benches run the
+linear staircase with the 60 mV pedestal and with none at every corner (Gamma conversion
+attempts, The lag law).

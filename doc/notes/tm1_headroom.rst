@@ -50,6 +50,7 @@ Runs
      - 20.5 mV
 
 Each row is ``signoff sim signoff/khomet.toml conv_linear --corner fast_hot --at vdd=3.0`` and
-``--corner slow_cold`` on the circuit named. The first row is from commit 1a7e635, the second
-from commit 6fac986, and the third from a copy of the second's run deck with the staircase
-rewritten. The INL at the crossing is the subject of the crossings record.
+``--corner slow_cold`` on the circuit named. The first row is from commit 1a7e635 and the second
+from commit 6fac986. The third is from the decks that signoff wrote in the second row's runs,
+with their staircase include replaced by the 0.74 V span and 48 mV pedestal and run with
+ngspice. The INL at the crossing is the subject of the crossings record.
