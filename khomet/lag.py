@@ -48,6 +48,10 @@ class Law:
 
     def samples(self, levels, first_step, pedestal, drain=0.0):
         """Charge held in CM at each code, as volts on S."""
+        return self.trace(levels, first_step, pedestal, drain).held
+
+    def trace(self, levels, first_step, pedestal, drain=0.0):
+        """The held charge and TM1's current at each code, and S just before the first step."""
         levels = _levels(levels)
         rest = levels[0] - first_step
         drain_current = drain / (RAMP_STEPS * self.ut)
@@ -61,20 +65,33 @@ class Law:
         q = spill.advance(q, 1.0)
 
         # ramp
+        start = self.pinch_off(rest) - self.ut * q
         held = np.empty(len(levels))
+        current = np.empty(len(levels))
         before = rest
         for code, level in enumerate(levels):
             q += (self.pinch_off(level) - self.pinch_off(before)) / self.ut
-            source = self.pinch_off(level) - self.ut * ramp.advance(q, self.sample)
-            held[code] = source + drain * (code + self.sample) / RAMP_STEPS
+            sampled = ramp.advance(q, self.sample)
+            held[code] = self.pinch_off(level) - self.ut * sampled + drain * (code + self.sample) / RAMP_STEPS
+            current[code] = self.current(sampled)
             q = ramp.advance(q, 1.0)
             before = level
-        return held
+        return Trace(held, current, float(start))
 
     def sources(self, held, drain=0.0):
         """S itself at each code: the held charge less what the drain has drawn by then."""
         held = _levels(held)
         return held - drain * (np.arange(len(held)) + self.sample) / RAMP_STEPS
+
+
+@dataclasses.dataclass(frozen=True)
+class Trace:
+    """A staircase's run by the law: held charge (volts on S) and TM1's current (CM ut a clock) at
+    each code, and S just before the first step."""
+
+    held: np.ndarray
+    current: np.ndarray
+    start: float
 
 
 class _Flow:
@@ -162,35 +179,43 @@ def fit_chain(levels, held, line_levels):
 
 @dataclasses.dataclass(frozen=True)
 class Headroom:
-    """T over the ramp, falling by ratio times the rise of the held charge from its level at the first clock."""
+    """T over the ramp. T falls by ratio times the charge metered since S's level before the first
+    step, and with B, which the one-way clamp lets droop by droop volts for each e-fold of TM1's
+    current."""
 
     start: float
     ratio: float
+    droop: float
 
-    def least(self, held, source):
+    def top(self, trace):
+        return self.start - self.ratio * (trace.held - trace.start) - self.droop * np.log(trace.current)
+
+    def least(self, trace, source):
         """Least T less S over the ramp."""
-        held, source = _levels(held), _levels(source)
-        return float(np.min(self.start - self.ratio * (held - held[0]) - source))
+        return float(np.min(self.top(trace) - _levels(source)))
 
     def lowered(self, volts):
-        return Headroom(self.start - volts, self.ratio)
+        return Headroom(self.start - volts, self.ratio, self.droop)
 
 
 def fit_headroom(runs):
-    """Headroom from runs of (held S, T) at each clock, and the largest misfit of T."""
+    """Headroom from runs of (the law's trace, T at each code), and the largest misfit of T."""
     if not runs:
         raise LagError("no run to fit the headroom on")
-    runs = [(_levels(held), _levels(top)) for held, top in runs]
-    if any(len(held) != len(top) for held, top in runs):
-        raise LagError("every run needs one T for each held S")
-    rise = np.concatenate([held - held[0] for held, _ in runs])
-    fall = np.concatenate([top[0] - top for _, top in runs])
-    ratio = float(np.dot(rise, fall) / np.dot(rise, rise))
+    for trace, top in runs:
+        if len(_levels(top)) != len(trace.held):
+            raise LagError("every run needs one T for each code")
+        if np.any(trace.current <= 0):
+            raise LagError("TM1's current must be positive")
+    terms = np.vstack([np.column_stack([np.ones(len(top)), -(trace.held - trace.start), -np.log(trace.current)])
+                       for trace, top in runs])
+    tops = np.concatenate([top for _, top in runs])
+    (start, ratio, droop), *_ = np.linalg.lstsq(terms, tops, rcond=None)
     if ratio <= 0:
         raise LagError("T does not fall as S rises")
-    start = float(np.mean([top[0] for _, top in runs]))
-    misfit = max(float(np.abs(top - (top[0] - ratio * (held - held[0]))).max()) for held, top in runs)
-    return Headroom(start, ratio), misfit
+    headroom = Headroom(float(start), float(ratio), float(droop))
+    misfit = max(float(np.abs(headroom.top(trace) - top).max()) for trace, top in runs)
+    return headroom, misfit
 
 
 def best(figure, candidates):

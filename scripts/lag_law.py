@@ -2,6 +2,7 @@
 """Fit TM1's lag law on the runs of make lag, and print its misfit and the best gamma figures it allows."""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,17 +21,20 @@ HELD_OUT = "lag_gamma"
 
 # the headroom row's crossing: the fast_hot corner with its 3.6 V supply taken to 3.0 V
 CROSSING_CORNER = "fast_hot"
+CROSSING_FOLDER = "fast_hot_vdd_3.0"
 CORNER_VDD = 3.6
 CROSSING_VDD = 3.0
 LEAST_HEADROOM = 0.12
+LEAST_SWING = 1.6
 
 # the drain ramp drives one of CM's twelve units
 DRAIN_UNITS = 12
 
 # search grids, at 27 C; both follow absolute temperature as the gamma staircase's do
-PEDESTALS = np.arange(0.0, 0.3001, 0.01)
-DRAINS = np.arange(0.0, 3.001, 0.1)
-FINE_STEPS = 5
+PEDESTALS = np.arange(0.0, 0.3001, 0.02)
+DRAINS = np.arange(0.0, 3.001, 0.2)
+SPANS = np.arange(0.56, 0.9201, 0.04)
+FINE_STEPS = 2
 
 
 class LawError(Exception):
@@ -46,6 +50,12 @@ def readings(folder, name):
     return np.array(measure.read_values(path, [f"{name}_{clock}" for clock in range(timing.RAMP_STEPS)]))
 
 
+def least_reading(path, name):
+    """A min or max measurement of an ngspice log, which prints where it fell after the value."""
+    text = re.sub(r"(?m)\s+at=\s*\S+\s*$", "", Path(path).read_text())
+    return measure.parse_values(text, [name], str(path))[0]
+
+
 def line_levels(folder, codes):
     return np.array(measure.read_values(folder / "post.log", [f"code_{code}_line_v" for code in codes]))
 
@@ -58,9 +68,9 @@ def at_temperature(value, celsius):
     return value * (1 + stimuli.ABSOLUTE_TC * (celsius - 27.0))
 
 
-def gamma_design(pedestal, drain, celsius):
-    """The gamma staircase with the pedestal and drain amplitude given at 27 C."""
-    return (stimuli.Staircase(gamma=stimuli.GAMMA.gamma, span=stimuli.GAMMA.span, pedestal=pedestal, drain=drain),
+def gamma_design(pedestal, drain, span, celsius):
+    """The gamma staircase with its span, and the pedestal and drain amplitude given at 27 C."""
+    return (stimuli.Staircase(gamma=stimuli.GAMMA.gamma, span=span, pedestal=pedestal, drain=drain),
             at_temperature(pedestal, celsius), at_temperature(drain, celsius) / DRAIN_UNITS)
 
 
@@ -76,11 +86,15 @@ class Corner:
         runs, tops = [], []
         for bench, stair in FITTED.items():
             folder = spec / bench / corner
-            held = readings(folder, "s")
-            runs.append(lag.Run(levels_of(stair), stair.first_step, stair.pedestal_at(self.celsius), held))
-            tops.append((held, readings(folder, "t")))
+            runs.append(lag.Run(levels_of(stair), stair.first_step, stair.pedestal_at(self.celsius), readings(folder, "s")))
+            tops.append(readings(folder, "t"))
         self.law, self.law_misfit = lag.fit(runs, ut, GUESSES[corner])
-        self.headroom, self.headroom_misfit = lag.fit_headroom(tops)
+
+        # headroom, on T of the same runs
+        traces = [self.trace(stair, stair.pedestal_at(self.celsius)) for stair in FITTED.values()]
+        self.headroom, self.headroom_misfit = lag.fit_headroom(list(zip(traces, tops)))
+        self.least_misfit = max(abs(self.headroom.least(trace, run.held) - float(np.min(top - run.held)))
+                                for trace, top, run in zip(traces, tops, runs))
 
         # chain, on conv_linear's codes
         codes = bench_codes("conv_linear")
@@ -89,8 +103,11 @@ class Corner:
         self.chain, self.chain_misfit = lag.fit_chain(linear_levels[codes], held[codes],
                                                       line_levels(spec / "conv_linear" / corner, codes))
 
+    def trace(self, stair, pedestal, drain=0.0):
+        return self.law.trace(levels_of(stair), stair.first_step, pedestal, drain)
+
     def held(self, stair, pedestal, drain=0.0):
-        return self.law.samples(levels_of(stair), stair.first_step, pedestal, drain)
+        return self.trace(stair, pedestal, drain).held
 
     def errors(self, stair, held, codes):
         return self.chain.errors(levels_of(stair)[codes], held[codes])
@@ -103,13 +120,15 @@ def worst_at(errors, codes):
 
 def held_out(corner, spec, crossing):
     """The law on the runs it was not fitted on: lag_gamma, conv_gamma and, at fast_hot, the crossing."""
-    stair, pedestal, drain = gamma_design(stimuli.GAMMA.pedestal, stimuli.GAMMA.drain, corner.celsius)
-    held = corner.held(stair, pedestal, drain)
+    stair, pedestal, drain = gamma_design(stimuli.GAMMA.pedestal, stimuli.GAMMA.drain, stimuli.GAMMA.span,
+                                          corner.celsius)
+    trace = corner.trace(stair, pedestal, drain)
+    held = trace.held
     source = corner.law.sources(held, drain)
     folder = spec / HELD_OUT / corner.name
     measured = readings(folder, "s")
     result = {"s_misfit": float(np.abs(source - measured).max()),
-              "headroom": corner.headroom.least(held, source),
+              "headroom": corner.headroom.least(trace, source),
               "headroom_measured": float(np.min(readings(folder, "t") - measured))}
 
     codes = bench_codes("conv_gamma")
@@ -121,53 +140,71 @@ def held_out(corner, spec, crossing):
                   swing_measured=lines[-1] - lines[0])
 
     if corner.name == CROSSING_CORNER:
-        folder = crossing / HELD_OUT / corner.name
+        folder = crossing / HELD_OUT / CROSSING_FOLDER
         measured = readings(folder, "s")
+        linear = corner.trace(stimuli.LINEAR, stimuli.LINEAR.pedestal_at(corner.celsius))
         result.update(crossing_s_misfit=float(np.abs(source - measured).max()),
-                      crossing_headroom=crossing_headroom(corner, held, source),
-                      crossing_headroom_measured=float(np.min(readings(folder, "t") - measured)))
+                      crossing_headroom=crossing_headroom(corner, trace, source),
+                      crossing_headroom_measured=float(np.min(readings(folder, "t") - measured)),
+                      linear_headroom=crossing_headroom(corner, linear, linear.held),
+                      linear_headroom_measured=least_reading(spec / "conv_linear" / CROSSING_FOLDER / "run.log",
+                                                             "t_minus_s_min_v"))
     return result
 
 
-def crossing_headroom(crossing, held, source):
-    return crossing.headroom.lowered(CORNER_VDD - CROSSING_VDD).least(held, source)
+def crossing_headroom(crossing, trace, source):
+    return crossing.headroom.lowered(CORNER_VDD - CROSSING_VDD).least(trace, source)
 
 
-def search(corner, crossing, drains):
-    """Best worst error over the bench's codes at this corner, with TM1's headroom held at the crossing."""
+def evaluate(corners, crossing, pedestal, drain, span):
+    """A design's worst errors and swing at each corner, and TM1's headroom at the crossing."""
+    codes = bench_codes("conv_gamma")
+    all_codes = np.arange(timing.RAMP_STEPS)
+    result = {"pedestal": pedestal, "drain": drain, "span": span, "corners": {}}
+    for corner in corners:
+        stair, at_pedestal, at_drain = gamma_design(pedestal, drain, span, corner.celsius)
+        held = corner.held(stair, at_pedestal, at_drain)
+        result["corners"][corner.name] = {"worst": worst_at(corner.errors(stair, held, codes), codes),
+                                          "every_code": worst_at(corner.errors(stair, held, all_codes), all_codes),
+                                          "swing": corner.chain.swing(held)}
+    result["headroom"] = design_headroom(crossing, pedestal, drain, span)
+    return result
+
+
+def design_headroom(crossing, pedestal, drain, span):
+    stair, at_pedestal, at_drain = gamma_design(pedestal, drain, span, crossing.celsius)
+    trace = crossing.trace(stair, at_pedestal, at_drain)
+    return crossing_headroom(crossing, trace, crossing.law.sources(trace.held, at_drain))
+
+
+def search(corners, crossing, drains):
+    """The design with the least worst error over the bench's codes at the given corners, holding
+    the swing row there and TM1's headroom at the crossing."""
     codes = bench_codes("conv_gamma")
 
     def figure(candidate):
-        pedestal, drain = candidate
-        if pedestal < 0 or drain < 0:
+        pedestal, drain, span = candidate
+        if pedestal < 0 or drain < 0 or span <= 0:
             return None
-        if drain > 0:
-            stair, at_pedestal, at_drain = gamma_design(pedestal, drain, crossing.celsius)
-            held = crossing.held(stair, at_pedestal, at_drain)
-            if crossing_headroom(crossing, held, crossing.law.sources(held, at_drain)) < LEAST_HEADROOM:
+        if design_headroom(crossing, pedestal, drain, span) < LEAST_HEADROOM:
+            return None
+        worst = 0.0
+        for corner in corners:
+            stair, at_pedestal, at_drain = gamma_design(pedestal, drain, span, corner.celsius)
+            held = corner.held(stair, at_pedestal, at_drain)
+            if corner.chain.swing(held) < LEAST_SWING:
                 return None
-        stair, at_pedestal, at_drain = gamma_design(pedestal, drain, corner.celsius)
-        return float(np.abs(corner.errors(stair, corner.held(stair, at_pedestal, at_drain), codes)).max())
+            worst = max(worst, float(np.abs(corner.errors(stair, held, codes)).max()))
+        return worst
 
-    grid = [(pedestal, drain) for pedestal in PEDESTALS for drain in drains]
-    (pedestal, drain), _ = lag.best(figure, grid)
+    grid = [(pedestal, drain, span) for pedestal in PEDESTALS for drain in drains for span in SPANS]
+    best, _ = lag.best(figure, grid)
 
     # a finer grid around the best coarse point
-    pedestal_step = PEDESTALS[1] - PEDESTALS[0]
-    drain_step = DRAINS[1] - DRAINS[0]
-    fine_pedestals = pedestal + np.linspace(-pedestal_step, pedestal_step, 2 * FINE_STEPS + 1)
-    fine_drains = drain + np.linspace(-drain_step, drain_step, 2 * FINE_STEPS + 1) if len(drains) > 1 else drains
-    (pedestal, drain), value = lag.best(figure, [(p, d) for p in fine_pedestals for d in fine_drains])
-
-    stair, at_pedestal, at_drain = gamma_design(pedestal, drain, corner.celsius)
-    held = corner.held(stair, at_pedestal, at_drain)
-    all_codes = np.arange(timing.RAMP_STEPS)
-    stair_cross, cross_pedestal, cross_drain = gamma_design(pedestal, drain, crossing.celsius)
-    held_cross = crossing.held(stair_cross, cross_pedestal, cross_drain)
-    return {"pedestal": pedestal, "drain": drain, "worst": worst_at(corner.errors(stair, held, codes), codes),
-            "every_code": worst_at(corner.errors(stair, held, all_codes), all_codes),
-            "swing": corner.chain.swing(held),
-            "headroom": crossing_headroom(crossing, held_cross, crossing.law.sources(held_cross, cross_drain))}
+    steps = [PEDESTALS[1] - PEDESTALS[0], DRAINS[1] - DRAINS[0] if len(drains) > 1 else 0.0, SPANS[1] - SPANS[0]]
+    axes = [value + np.unique(np.linspace(-step, step, 2 * FINE_STEPS + 1)) for value, step in zip(best, steps)]
+    best, _ = lag.best(figure, [(p, d, s) for p in axes[0] for d in axes[1] for s in axes[2]])
+    return evaluate(corners, crossing, *best)
 
 
 def revision():
@@ -181,14 +218,18 @@ def mv(volts):
     return f"{volts * 1e3:.1f} mV"
 
 
-def design(found, celsius):
-    text = f"pedestal {mv(found['pedestal'])} at 27 C ({mv(at_temperature(found['pedestal'], celsius))} here)"
+def design(found, corners):
+    """A design and its figures, one line for each corner."""
+    text = f"pedestal {mv(found['pedestal'])}"
     if found["drain"] > 0:
-        text += f", drain {found['drain']:.2f} V at 27 C ({at_temperature(found['drain'], celsius):.2f} V here)"
-    error, code = found["worst"]
-    every, every_code = found["every_code"]
-    return (f"{error * 1e3:+.1f} mV at code {code} ({every * 1e3:+.1f} mV at code {every_code} over every code), "
-            f"{text}, swing {found['swing']:.3f} V, least T - S at the crossing {found['headroom']:.3f} V")
+        text += f", drain {found['drain']:.2f} V"
+    lines = [f"{text} at 27 C, span {found['span']:.3f} V, least T - S at the crossing {found['headroom']:.3f} V"]
+    for corner in corners:
+        figures = found["corners"][corner.name]
+        (error, code), (every, every_code) = figures["worst"], figures["every_code"]
+        lines.append(f"    {corner.name}: {error * 1e3:+.1f} mV at code {code} ({every * 1e3:+.1f} mV at code"
+                     f" {every_code} over every code), swing {figures['swing']:.3f} V")
+    return lines
 
 
 def report(spec, crossing):
@@ -197,15 +238,21 @@ def report(spec, crossing):
     lines = [f"TM1 lag law, make lag at {revision()}",
              "fitted on S at every clock of lag_linear_60, lag_linear_0 and lag_gamma_60 (the law), T of the same"
              " runs (the headroom) and conv_linear's codes (the chain's gain and bow); lag_gamma, conv_gamma and"
-             " the crossing are held out"]
+             " the crossing are held out",
+             "designs: the gamma staircase's pedestal and drain at 27 C, both following absolute temperature, and"
+             f" its span; each holds a swing of at least {LEAST_SWING} V at the corners judged and a least T - S of"
+             f" at least {LEAST_HEADROOM} V at the crossing"]
+    held = {name: held_out(corner, spec, crossing) for name, corner in corners.items()}
     for name, corner in corners.items():
         law = corner.law
-        out = held_out(corner, spec, crossing)
+        out = held[name]
         lines += ["",
                   f"{name}: VT {law.threshold:.3f} V, n {law.slope:.3f}, b {law.body:.3f} /V, i_s {law.specific:.4f};"
-                  f" chain gain {corner.chain.gain:.3f}, bow {mv(corner.chain.bow)}; headroom ratio {corner.headroom.ratio:.3f}",
+                  f" chain gain {corner.chain.gain:.3f}, bow {mv(corner.chain.bow)}; headroom ratio"
+                  f" {corner.headroom.ratio:.3f}, clamp droop {mv(corner.headroom.droop)}",
                   f"  in sample: S of the fitted runs within {mv(corner.law_misfit)}, conv_linear's line errors within"
-                  f" {mv(corner.chain_misfit)}, T of the fitted runs within {mv(corner.headroom_misfit)}",
+                  f" {mv(corner.chain_misfit)}, least T - S of the fitted runs within {mv(corner.least_misfit)}"
+                  f" (T within {mv(corner.headroom_misfit)} over every clock)",
                   f"  out of sample: S of lag_gamma within {mv(out['s_misfit'])}; conv_gamma's line errors within"
                   f" {mv(out['line_misfit'])} (law {out['worst'][0] * 1e3:+.1f} mV at code {out['worst'][1]},"
                   f" bench {out['worst_measured'][0] * 1e3:+.1f} mV at code {out['worst_measured'][1]}; swing law"
@@ -213,9 +260,19 @@ def report(spec, crossing):
                   f" {out['headroom']:.3f} V, bench {out['headroom_measured']:.3f} V"]
         if name == CROSSING_CORNER:
             lines.append(f"  out of sample at vdd {CROSSING_VDD} V: S of lag_gamma within {mv(out['crossing_s_misfit'])},"
-                         f" least T - S law {out['crossing_headroom']:.3f} V, bench {out['crossing_headroom_measured']:.3f} V")
-        lines.append(f"  best pedestal alone: {design(search(corner, hot, [0.0]), corner.celsius)}")
-        lines.append(f"  best pedestal and drain within the headroom: {design(search(corner, hot, DRAINS), corner.celsius)}")
+                         f" least T - S law {out['crossing_headroom']:.3f} V, bench {out['crossing_headroom_measured']:.3f} V;"
+                         f" least T - S of conv_linear law {out['linear_headroom']:.3f} V, bench"
+                         f" {out['linear_headroom_measured']:.3f} V")
+        lines.append("  best pedestal alone: " + "\n".join(design(search([corner], hot, [0.0]), [corner])))
+        lines.append("  best pedestal and drain: " + "\n".join(design(search([corner], hot, DRAINS), [corner])))
+
+    every = list(corners.values())
+    lines += ["", "one design for every corner"]
+    lines.append("  best pedestal alone: " + "\n".join(design(search(every, hot, [0.0]), every)))
+    lines.append("  best pedestal and drain: " + "\n".join(design(search(every, hot, DRAINS), every)))
+    lines.append("  conv_gamma's staircase: " + "\n".join(design(evaluate(every, hot, stimuli.GAMMA.pedestal,
+                                                                          stimuli.GAMMA.drain, stimuli.GAMMA.span),
+                                                                 every)))
     return "\n".join(lines)
 
 

@@ -126,32 +126,51 @@ def test_fit_chain_refuses_bad_input():
 
 # headroom
 
-def test_fit_headroom_recovers_ratio_and_start():
+def headroom_case(currents):
     rise = np.linspace(0.0, 0.6, 256)
-    runs = [(0.1 + rise, 3.2 - 2.9 * rise), (0.2 + 0.8 * rise, 3.2 - 2.9 * 0.8 * rise)]
-    headroom, misfit = lag.fit_headroom(runs)
+    return lag.Trace(held=0.15 + rise, current=currents, start=0.1)
+
+
+def test_fit_headroom_recovers_ratio_droop_and_start():
+    truth = lag.Headroom(start=3.2, ratio=2.9, droop=0.06)
+    traces = [headroom_case(np.linspace(0.5, 4.0, 256)), headroom_case(np.geomspace(0.1, 20.0, 256))]
+    headroom, misfit = lag.fit_headroom([(trace, truth.top(trace)) for trace in traces])
     assert headroom.ratio == pytest.approx(2.9)
+    assert headroom.droop == pytest.approx(0.06)
     assert headroom.start == pytest.approx(3.2)
     assert misfit < 1e-12
-    assert headroom.least(0.1 + rise, 0.1 + rise) == pytest.approx(3.2 - 2.9 * 0.6 - 0.7)
-    assert headroom.lowered(0.6).least(0.1 + rise, 0.1 + rise) == pytest.approx(3.2 - 0.6 - 2.9 * 0.6 - 0.7)
+    # at the last code: 3.2 - 2.9 (0.75 - 0.1) - 0.06 ln 20 - 0.75
+    least = 3.2 - 2.9 * 0.65 - 0.06 * np.log(20.0) - 0.75
+    assert headroom.least(traces[1], traces[1].held) == pytest.approx(least)
+    assert headroom.lowered(0.6).least(traces[1], traces[1].held) == pytest.approx(least - 0.6)
 
 
 def test_headroom_least_is_found_at_either_end():
-    headroom = lag.Headroom(start=2.0, ratio=0.0)
-    held = np.zeros(3)
-    assert headroom.least(held, np.array([0.5, 0.2, 0.1])) == pytest.approx(1.5)
-    assert headroom.least(held, np.array([0.1, 0.2, 0.5])) == pytest.approx(1.5)
+    headroom = lag.Headroom(start=2.0, ratio=0.0, droop=0.0)
+    trace = lag.Trace(held=np.zeros(3), current=np.ones(3), start=0.0)
+    assert headroom.least(trace, np.array([0.5, 0.2, 0.1])) == pytest.approx(1.5)
+    assert headroom.least(trace, np.array([0.1, 0.2, 0.5])) == pytest.approx(1.5)
 
 
 def test_fit_headroom_refuses_bad_runs():
-    rise = np.linspace(0.0, 0.6, 16)
+    trace = headroom_case(np.linspace(0.5, 4.0, 256))
     with pytest.raises(lag.LagError):
         lag.fit_headroom([])
     with pytest.raises(lag.LagError):
-        lag.fit_headroom([(rise, 3.0 - rise[:-1])])
+        lag.fit_headroom([(trace, np.full(255, 3.0))])
     with pytest.raises(lag.LagError):
-        lag.fit_headroom([(rise, 3.0 + rise)])
+        lag.fit_headroom([(trace, 3.0 + trace.held)])
+    with pytest.raises(lag.LagError):
+        lag.fit_headroom([(lag.Trace(trace.held, -trace.current, 0.1), 3.0 - trace.held)])
+
+
+def test_trace_current_is_the_law_at_each_sample():
+    law = weak()
+    levels = 1.0 + 0.003 * np.arange(64)
+    trace = law.trace(levels, 0.03, 0.06)
+    q = (law.pinch_off(levels) - trace.held) / law.ut
+    assert trace.current == pytest.approx(law.current(q), rel=1e-9)
+    assert trace.held == pytest.approx(law.samples(levels, 0.03, 0.06))
 
 
 # search
