@@ -64,11 +64,55 @@ the plan's law assumed weak inversion. With i_s in the law, the start state need
 term: the spill starts from S = 0 on the pedestal, runs 17 clocks, drops off the pedestal and
 waits one clock, all under the same law. The law also carries the body effect (b).
 
-The path from the held charge to the line adds a bow, c f (1 - f) at the line fraction f. It is
-fitted on conv_gamma's eight codes and came out between 33 and 52 mV, depending on corner and
-pedestal, so it carries about 3 mV of the law's uncertainty.
+Two more pieces take the law to the bench's figures. The line follows the held charge with a
+gain and a bow, c f (1 - f) at the line fraction f, which come from the path through CO, B and
+TM2. T falls by a ratio times the charge metered since the ramp's start, and also droops with B,
+because the one-way clamp lets B sit lower the more current TM1 meters (a few tens of millivolts
+for each e-fold of it). At the ff, 85 C, 3.0 V crossing T starts 0.6 V lower, with vs, and the
+least T - S of the code-255 column there is TM1's headroom, which the drain spends.
 
-.. list-table:: Fitted law, R0 = 0.80 V
+Fitting and runs
+~~~~~~~~~~~~~~~~
+
+``make lag`` reruns the whole analysis outside CI. It simulates four one-column benches
+(benches/lag_*.sp, one column at code 255 from reset to the end of the ramp) and conv_linear and
+conv_gamma at tt, slow_cold and fast_hot, and lag_gamma once more at the crossing, all through
+``signoff sim`` on benches/lag.toml. That configuration includes the sign-off configuration and
+adds the four benches. It is not in signoff/, so CI's ``signoff run`` never reads it.
+``scripts/lag_law.py`` then fits and prints. Each corner's fit uses these runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - staircase
+     - used for
+   * - lag_linear_60
+     - linear, 0.78 V span, 60 mV pedestal
+     - the law (S at the falling edge of every clock), the headroom (T at the same edges)
+   * - lag_linear_0
+     - linear, 0.78 V span, no pedestal
+     - the same
+   * - lag_gamma_60
+     - gamma, 0.78 V span, 60 mV pedestal
+     - the same
+   * - conv_linear
+     - the linear staircase of the sign-off
+     - the chain's gain and bow, on its seven codes
+   * - lag_gamma
+     - the gamma staircase of the sign-off (137 mV pedestal, 1.1 V drain, 0.76 V span)
+     - held out: S and least T - S
+   * - conv_gamma
+     - the same
+     - held out: line errors at its eight codes and the swing
+   * - lag_gamma at vdd 3.0 V, conv_linear at vdd 3.0 V
+     - as above, fast_hot at the crossing
+     - held out: least T - S at the crossing
+
+The first three staircases are those of the first cut with R0 = 0.80 V, the pedestals following
+absolute temperature from their 27 C values. ``make lag`` at commit 1f3fd4a... printed:
+
+.. list-table:: Fitted law
    :header-rows: 1
 
    * - corner
@@ -76,44 +120,106 @@ pedestal, so it carries about 3 mV of the law's uncertainty.
      - n
      - b
      - i_s
-     - largest misfit of S
+     - chain gain
+     - chain bow
+     - T's ratio
+     - clamp droop
    * - tt
      - 0.553 V
-     - 1.309
-     - 0.016 /V
-     - 0.073
-     - 0.93 mV
+     - 1.310
+     - 0.017 /V
+     - 0.0720
+     - 2.830
+     - 33.8 mV
+     - 2.976
+     - 59.6 mV
    * - slow_cold
      - 0.629 V
-     - 1.313
+     - 1.314
      - 0.017 /V
-     - 0.055
-     - 1.05 mV
+     - 0.0541
+     - 2.817
+     - 46.7 mV
+     - 2.979
+     - 53.5 mV
    * - fast_hot
      - 0.462 V
-     - 1.305
-     - 0.015 /V
-     - 0.092
-     - 1.02 mV
+     - 1.307
+     - 0.016 /V
+     - 0.0916
+     - 2.827
+     - 34.5 mV
+     - 2.972
+     - 67.7 mV
 
-Each corner's law was fitted on every code of three one-column runs: S of the code-255
-column at the falling edge of each clock, on the linear staircase with the 60 mV pedestal and
-with none, and on the gamma staircase with the 60 mV pedestal. These were development decks
-made from signoff's conv_gamma run folders at commit 6fac986, and they are not kept. With the
-first cut's pedestal the law with its bow gives conv_gamma's eight codes within 1.6 mV at tt
-and slow_cold (``signoff sim signoff/khomet.toml conv_gamma --corner tt`` and ``--corner
-slow_cold`` at commit 6fac986 gave 99.4 and 89.1 mV, swing 1.639 and 1.616 V; the fast_hot run
-timed out).
+The misfit on the runs each piece was fitted on is given apart from the misfit on runs that it
+never saw. The held-out conv_gamma is the figure the rows judge, and the law with the chain from
+conv_linear lands within 1.3 to 3.6 mV of it.
+
+.. list-table:: Misfit, in sample and out of sample
+   :header-rows: 1
+
+   * - corner
+     - in sample: S of the fitted runs
+     - in sample: conv_linear's line errors
+     - in sample: least T - S of the fitted runs
+     - out of sample: S of lag_gamma
+     - out of sample: conv_gamma's line errors
+     - out of sample: conv_gamma's worst, law and bench
+     - out of sample: least T - S of lag_gamma, law and bench
+   * - tt
+     - 1.0 mV
+     - 1.4 mV
+     - 4.6 mV
+     - 1.3 mV
+     - 1.7 mV
+     - -29.9 and -30.2 mV (code 146)
+     - 0.594 and 0.592 V
+   * - slow_cold
+     - 1.1 mV
+     - 3.8 mV
+     - 5.0 mV
+     - 1.4 mV
+     - 3.6 mV
+     - +27.6 and +25.4 mV (code 36)
+     - 0.361 and 0.358 V
+   * - fast_hot
+     - 0.8 mV
+     - 1.6 mV
+     - 4.7 mV
+     - 1.9 mV
+     - 1.3 mV
+     - -39.7 and -38.6 mV (code 146)
+     - 0.820 and 0.818 V
+
+At the crossing, out of sample, S of lag_gamma lies within 2.6 mV of the law, and the least
+T - S is 0.220 V by the law against 0.224 V on the bench for lag_gamma, and 0.273 V against
+0.278 V for conv_linear. T itself misses by up to 43 mV at the first clock of the fitted runs,
+where the clamp is still settling, and by under 6 mV from the fourth clock on, so the least
+T - S, which falls at the end of the ramp, is the figure to trust. The swing is within 11 mV of
+conv_gamma's at every corner.
+
+The first fit
+~~~~~~~~~~~~~
+
+Attempts 2 and 3 below were chosen with a first fit of the same law, made on the same three
+staircases in one-column development decks at commit 6fac986, from signoff's conv_gamma run
+folders. Those decks were not kept and their runs are not recorded, so the first fit's figures
+quoted in the attempts cannot be rerun. It gave the same VT at every corner, and n, b and i_s
+within 0.002, 0.001 /V and 0.001 of the table above, with the largest misfit of S between 0.93
+and 1.05 mV. Its chain bow was fitted on conv_gamma's eight codes, the same codes it was then
+compared with, so that agreement was partly in sample. How it estimated TM1's headroom is not
+recorded.
 
 Attempt 2: gamma pedestal
 -------------------------
 
 The circuit of attempt 1 with R0 = 0.80 V and a spill pedestal that follows absolute
-temperature. Only the gamma staircase's pedestal changed, from 60 to 102 mV at 27 C. The law
-puts the lowest worst error over the three corners there, because a higher pedestal starts the
-ramp with more lag and so flattens the creep over the first 40 codes. A longer spill acts
-through the same start state and was not needed. The law predicted 51.7 mV (code 36) at tt,
-51.5 mV (code 36) at slow_cold and 52.9 mV (code 182) at fast_hot.
+temperature. Only the gamma staircase's pedestal changed, from 60 to 102 mV at 27 C. The first
+fit of the law put the lowest worst error over the three corners there, because a higher
+pedestal starts the ramp with more lag and so flattens the creep over the first 40 codes. A
+longer spill acts through the same start state and was not needed. The first fit predicted
+51.7 mV (code 36) at tt, 51.5 mV (code 36) at slow_cold and 52.9 mV (code 182) at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -155,11 +261,12 @@ the flat codes and adds a term linear in code to the sample, which offsets part 
 curvature. Its charge also widens the swing without raising S, so it buys back the swing that
 the pedestal cost.
 
-The law chose the amplitude (1.1 V at 27 C), the gamma pedestal (137 mV at 27 C) and the gamma
-span (0.76 V) together. It keeps the swing above 1.62 V and TM1's headroom at ff, 85 C and 3.0 V
-above 0.15 V. A larger drain lowers the law's figure only slightly (28 mV is its best at any
-amplitude) and costs that headroom. The law predicted 28.1 mV (code 36) at tt, 28.1 mV
-(code 36) at slow_cold and 25.8 mV (code 36) at fast_hot on the bench's codes.
+The first fit of the law chose the amplitude (1.1 V at 27 C), the gamma pedestal (137 mV at
+27 C) and the gamma span (0.76 V) together, to keep the swing above 1.62 V and TM1's headroom at
+ff, 85 C and 3.0 V above 0.15 V. By that fit a larger drain lowered the figure only slightly
+(28 mV was its best at any amplitude) and cost that headroom. It predicted 28.1 mV (code 36) at
+tt, 28.1 mV (code 36) at slow_cold and 25.8 mV (code 36) at fast_hot on the bench's codes. The
+refitted law disagrees on the larger drains (Where the rows stand).
 
 .. list-table::
    :header-rows: 1
@@ -181,15 +288,17 @@ amplitude) and costs that headroom. The law predicted 28.1 mV (code 36) at tt, 2
      - 146
      - 1.707 V
 
-At tt and slow_cold every code lies within 3.4 mV of the law. At fast_hot the transistors bow
-about 12 mV further negative through the middle codes than the law, a term with the drain in at
-85 C that the law does not carry; at fast_hot without the drain (attempt 2) it was within 1.2 mV.
+At tt and slow_cold every code lay within 3.4 mV of the first fit. At fast_hot the transistors
+bowed about 12 mV further negative through the middle codes than the first fit, which it did not
+carry; at fast_hot without the drain (attempt 2) it was within 1.2 mV. The refitted law, with its
+chain from conv_linear, gives this circuit's conv_gamma within 1.3 to 3.6 mV at every corner
+(The lag law).
 
 Run: ``signoff sim signoff/khomet.toml conv_gamma --corner tt`` (and ``slow_cold``,
 ``fast_hot``) at commit f34bf34, schematic with estimated wire loads.
 
 The drain costs TM1 headroom on the gamma staircase only. At ff, 85 C and 3.0 V the least T - S
-of the code-255 column is 0.215 V (the law's estimate was 0.198 V), and the gamma error there is
+of the code-255 column is 0.215 V (the first fit's estimate was 0.198 V), and the gamma error there is
 28.9 mV with a swing of 1.659 V (``signoff sim signoff/khomet.toml conv_gamma --corner fast_hot
 --at vdd=3.0``, commit f34bf34). The linear staircase keeps its drain pin at 0 V, and conv_linear
 gives an INL of 4.16 mV at tt with a swing of 1.682 V, and 0.330 V of headroom at tt and 3.0 V

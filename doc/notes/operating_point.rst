@@ -74,4 +74,5 @@ commit 9c83f75 and after it at commit 6d8ebf2:
 
 The run logs before show "Transient op started", and the logs after show the initial transient
 solution with no stepping. conv_gamma was not run at slow_cold or fast_hot, but its circuit and
-its staircase at time zero are those of conv_linear.
+its staircase at time zero are those of conv_linear. How reltol was set to 5e-5 for the two
+repeated runs at tt is not recorded, and their folders were not kept.
