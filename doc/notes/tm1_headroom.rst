@@ -23,8 +23,9 @@ gave a line swing of 1.71 V or more, which only cost headroom. The least T less 
 crossing is kept as the project's row tm1_headroom (at least 0.12 V on fast_hot at vdd 3.0 V).
 
 Lowering R0 moved the best pedestal. With the 60 mV pedestal of the first cut the linear INL at
-tt rose from 4.2 mV to 18.2 mV, largest at code 36, and the pedestal was retuned (note Spill
-pedestal).
+tt rose from 4.2 mV (``signoff run`` at commit 07d4e3b) to 18.2 mV, largest at code 36 (``signoff
+sim signoff/khomet.toml conv_linear --corner tt --samples 0 -j 1`` on a copy of commit 6fac986,
+18.176 mV), and the pedestal was retuned (note Spill pedestal).
 
 Runs
 ----
