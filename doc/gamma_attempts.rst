@@ -316,7 +316,67 @@ Attempt 3 is the circuit kept. With the core drawn and simulated extracted, the 
 gives 30.2, 25.4 and 38.6 mV at tt, slow_cold and fast_hot, with a swing of 1.621 V or more
 (``signoff run signoff/khomet.toml`` in ``.ci/run`` from a clean clone of commit 8028cb4). Both
 gamma rows miss after three recorded attempts, so they stay on signoff/pending as unmet with
-these figures. By the fitted law, no pedestal gets below
-about 50 mV and no drain that leaves TM1 its 0.12 V of headroom gets below about 28 mV, so the
-rows are out of reach in this architecture. The charge-summing branch, which meters one large
-step a bit where the lag is constant, is the route past this floor.
+these figures.
+
+The refitted law does not bear out the first fit's floor for the drain. ``make lag`` searches the
+gamma staircase's pedestal, drain and span, each design holding the swing row at the corners it
+is judged at and a least T - S of 0.12 V at the crossing. No pedestal alone gets below 46.8 mV
+at any corner (54.3 mV for one pedestal at every corner). A higher pedestal with twice the
+drain and a shorter span does much better than attempt 3: 12.7, 18.2 and 15.6 mV at tt,
+slow_cold and fast_hot for one design (160 mV, 2.2 V and 0.70 V), and 12.3, 8.4 and 9.6 mV
+for each corner's own design.
+
+Two of these designs were tried on copies of the project, with conv_gamma's staircase changed
+and everything else as in the sign-off:
+
+.. list-table:: Trials of the law's designs
+   :header-rows: 1
+
+   * - design at 27 C (pedestal, drain, span)
+     - corner
+     - law
+     - bench
+     - swing, law and bench
+   * - 160 mV, 2.2 V, 0.70 V
+     - tt
+     - +12.7 mV (code 36)
+     - +11.8 mV (code 36)
+     - 1.736 and 1.718 V
+   * - the same
+     - slow_cold
+     - +18.2 mV (code 36)
+     - +15.7 mV (code 36)
+     - 1.681 and 1.664 V
+   * - the same
+     - fast_hot
+     - -15.6 mV (code 109)
+     - -13.4 mV (code 109)
+     - 1.782 and 1.764 V
+   * - 180 mV, 2.4 V, 0.66 V (slow_cold's own)
+     - slow_cold
+     - +8.4 mV (code 36)
+     - -12.1 mV (code 109)
+     - 1.605 and 1.593 V
+   * - 160 mV, 2.2 V, 0.64 V (fast_hot's own)
+     - fast_hot
+     - +9.6 mV (code 219)
+     - +10.4 mV (code 36)
+     - 1.660 and 1.647 V
+
+At the ff, 85 C, 3.0 V crossing the first design leaves TM1 0.160 V of headroom (0.148 V by the
+law), and its gamma error there is 27.7 mV with a swing of 1.709 V, about attempt 3's 28.9 mV,
+because TM2's precharge margin limits the top codes at 3.0 V (Crossings).
+
+Runs: ``signoff sim signoff/khomet.toml conv_gamma --corner CORNER --samples 0 -j 1``, and
+``--corner fast_hot --at vdd=3.0`` for the first design, on copies of commit a32b34d with
+``GAMMA`` in khomet/stimuli.py set to the design and the stimuli written again by
+``python3 -m khomet.stimuli benches/stimuli``, core extracted.
+
+So the typical row stays out of reach: the law's best at tt alone is 12.3 mV and the trial gave
+11.8 mV, against 6.25 mV. The row at every corner is not shown out of reach by this analysis.
+One design came within 3.2 mV of its 12.5 mV, and designs tuned to a corner gave 10.4 mV at
+fast_hot and 12.1 mV at slow_cold, the second with a swing below the swing row. A staircase whose
+pedestal, drain and span follow temperature might meet it at the three corners, but no such
+staircase has been built or run, and at the crossing the one design tried gave 27.7 mV. The
+sign-off keeps attempt 3's staircase. The charge-summing branch, which meters one large step a
+bit where the lag is constant, avoids the slope lag altogether.
