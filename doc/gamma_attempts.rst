@@ -110,7 +110,9 @@ adds the four benches. It is not in signoff/, so CI's ``signoff run`` never read
      - held out: least T - S at the crossing
 
 The first three staircases are those of the first cut with R0 = 0.80 V, the pedestals following
-absolute temperature from their 27 C values. ``make lag`` at commit 1f3fd4a... printed:
+absolute temperature from their 27 C values. ``make lag`` ran at commit 5928cc3 in about
+19 minutes, two simulations side by side, and its printout is kept in doc/records/lag_law.txt.
+The tables below are taken from it.
 
 .. list-table:: Fitted law
    :header-rows: 1
@@ -194,10 +196,9 @@ conv_linear lands within 1.3 to 3.6 mV of it.
 
 At the crossing, out of sample, S of lag_gamma lies within 2.6 mV of the law, and the least
 T - S is 0.220 V by the law against 0.224 V on the bench for lag_gamma, and 0.273 V against
-0.278 V for conv_linear. T itself misses by up to 43 mV at the first clock of the fitted runs,
-where the clamp is still settling, and by under 6 mV from the fourth clock on, so the least
-T - S, which falls at the end of the ramp, is the figure to trust. The swing is within 11 mV of
-conv_gamma's at every corner.
+0.278 V for conv_linear. T itself misses by up to 43 mV somewhere in the fitted runs, but the
+least T - S, which falls at the end of the ramp and is what the search holds, is within 5 mV in
+sample and 5 mV out of sample. The swing is within 11 mV of conv_gamma's at every corner.
 
 The first fit
 ~~~~~~~~~~~~~
@@ -298,16 +299,16 @@ Run: ``signoff sim signoff/khomet.toml conv_gamma --corner tt`` (and ``slow_cold
 ``fast_hot``) at commit f34bf34, schematic with estimated wire loads.
 
 The drain costs TM1 headroom on the gamma staircase only. At ff, 85 C and 3.0 V the least T - S
-of the code-255 column is 0.215 V (the first fit's estimate was 0.198 V), and the gamma error there is
-28.9 mV with a swing of 1.659 V (``signoff sim signoff/khomet.toml conv_gamma --corner fast_hot
---at vdd=3.0``, commit f34bf34). The linear staircase keeps its drain pin at 0 V, and conv_linear
-gives an INL of 4.16 mV at tt with a swing of 1.682 V, and 0.330 V of headroom at tt and 3.0 V
-(``signoff sim signoff/khomet.toml conv_linear --corner tt``, commit f34bf34).
-With the drain pin in and the linear staircase's own pedestal law, conv_linear gives 7.40 mV at
-slow_cold, against 7.38 mV before the drain was merged, and thresh with 20 mismatch samples at
-tt gives a sigma of 2.05 mV (``signoff sim signoff/khomet.toml conv_linear --corner slow_cold``
-and ``thresh --corner tt``, commit d36cbea, schematic). The whole sign-off run of both
-configurations gives the rest (README).
+of the code-255 column is 0.215 V (the first fit's estimate was 0.198 V), and the gamma error
+there is 28.9 mV with a swing of 1.659 V (``signoff sim signoff/khomet.toml conv_gamma --corner
+fast_hot --at vdd=3.0``, commit f34bf34). The linear staircase keeps its drain pin at 0 V, and
+conv_linear gives an INL of 4.16 mV at tt with a swing of 1.682 V, and 0.330 V of headroom at tt
+and 3.0 V (``signoff sim signoff/khomet.toml conv_linear --corner tt``, commit f34bf34). With the
+drain pin in and the linear staircase's own pedestal law, conv_linear gives 7.40 mV at slow_cold,
+against 7.38 mV before the drain was merged, and thresh with 20 mismatch samples at tt gives a
+sigma of 2.05 mV (``signoff sim signoff/khomet.toml conv_linear --corner slow_cold`` and ``thresh
+--corner tt``, commit d36cbea, schematic). The whole sign-off run of both configurations gives
+the rest (README).
 
 Where the rows stand
 --------------------
@@ -318,12 +319,12 @@ gives 30.2, 25.4 and 38.6 mV at tt, slow_cold and fast_hot, with a swing of 1.62
 gamma rows miss after three recorded attempts, so they stay on signoff/pending as unmet with
 these figures.
 
-The refitted law does not bear out the first fit's floor for the drain. ``make lag`` searches the
-gamma staircase's pedestal, drain and span, each design holding the swing row at the corners it
-is judged at and a least T - S of 0.12 V at the crossing. No pedestal alone gets below 46.8 mV
-at any corner (54.3 mV for one pedestal at every corner). A higher pedestal with twice the
-drain and a shorter span does much better than attempt 3: 12.7, 18.2 and 15.6 mV at tt,
-slow_cold and fast_hot for one design (160 mV, 2.2 V and 0.70 V), and 12.3, 8.4 and 9.6 mV
+The refitted law does not bear out the first fit's floor for the drain. ``make lag`` (commit
+5928cc3) searches the gamma staircase's pedestal, drain and span, each design holding the swing
+row at the corners it is judged at and a least T - S of 0.12 V at the crossing. No pedestal alone
+gets below 46.8 mV at any corner (54.3 mV for one pedestal at every corner). A higher pedestal
+with twice the drain and a shorter span does much better than attempt 3: 12.7, 18.2 and 15.6 mV
+at tt, slow_cold and fast_hot for one design (160 mV, 2.2 V and 0.70 V), and 12.3, 8.4 and 9.6 mV
 for each corner's own design.
 
 Two of these designs were tried on copies of the project, with conv_gamma's staircase changed

@@ -27,6 +27,6 @@ Runs
 The 0.45 mV and 2.87 mV above are conv_linear's history_mv with the 0.6 um TR. The run that first
 gave them is not recorded. ``signoff sim signoff/khomet.toml conv_linear --corner slow_cold,tt
 --samples 0 -j 1`` on a copy of commit 5f56f18, which added the row and still had that TR, gives
-2.868 mV at slow_cold and 0.450 mV at tt. The figures with the present TR are in the README. Code 0 after a line of 255
-also landed 0.4 mV from code 0 after a line of 0 at tt in the one-column development deck of the
-pedestal note, which was not kept, and that run is not recorded.
+2.868 mV at slow_cold and 0.450 mV at tt. The figures with the present TR are in the README. Code
+0 after a line of 255 also landed 0.4 mV from code 0 after a line of 0 at tt in the one-column
+development deck of the pedestal note, which was not kept, and that run is not recorded.

@@ -59,8 +59,8 @@ at 85 C). The gamma staircase has its own pedestal and law.
 The first row is from the decks that signoff wrote for conv_linear at tt and slow_cold at commit
 909443f, with their staircase include replaced by the 48 mV pedestal and 0.74 V span of commit
 c246c19 and run with ngspice, and from ``signoff sim signoff/khomet.toml conv_linear --corner
-fast_hot`` at commit c246c19. The second row is ``signoff sim signoff/khomet.toml conv_linear`` at each corner
-at commit faf45c6. At slow_cold the largest error is now at the top codes (+7.4 mV
+fast_hot`` at commit c246c19. The second row is ``signoff sim signoff/khomet.toml conv_linear``
+at each corner at commit faf45c6. At slow_cold the largest error is now at the top codes (+7.4 mV
 at code 219), which the pedestal does not reach.
 
 Runs
