@@ -29,3 +29,13 @@ Fix
 
 flow/config.mk takes its own folder from ``MAKEFILE_LIST`` and builds every project path from
 that.
+
+Runs
+----
+
+Both traps were met in ``make flow`` runs before commit 8ccccb1, which holds both fixes, and
+those runs are not recorded. ``make flow`` at commit 5928cc3 builds code_clk's tree from 21
+buffers (one root, four in the middle level and 16 leaves, in
+build/flow/results/ihp-sg13g2/khomet_ctrl/base/6_final.v), and the violator report in its
+timing log of each corner lists no fanout, slew or capacitance violator. The 17-buffer tree was
+not built again.
