@@ -69,7 +69,9 @@ gain and a bow, c f (1 - f) at the line fraction f, which come from the path thr
 TM2. T falls by a ratio times the charge metered since the ramp's start, and also droops with B,
 because the one-way clamp lets B sit lower the more current TM1 meters (a few tens of millivolts
 for each e-fold of it). At the ff, 85 C, 3.0 V crossing T starts 0.6 V lower, with vs, and the
-least T - S of the code-255 column there is TM1's headroom, which the drain spends.
+least T - S of the code-255 column there is TM1's headroom, which the drain spends. The drain
+ramp drives one of CM's twelve units, so the law takes a twelfth of its amplitude as the drain's
+fall in volts on S.
 
 Fitting and runs
 ~~~~~~~~~~~~~~~~
@@ -321,11 +323,13 @@ these figures.
 
 The refitted law does not bear out the first fit's floor for the drain. ``make lag`` (commit
 5928cc3) searches the gamma staircase's pedestal, drain and span, each design holding the swing
-row at the corners it is judged at and a least T - S of 0.12 V at the crossing. No pedestal alone
-gets below 46.8 mV at any corner (54.3 mV for one pedestal at every corner). A higher pedestal
-with twice the drain and a shorter span does much better than attempt 3: 12.7, 18.2 and 15.6 mV
-at tt, slow_cold and fast_hot for one design (160 mV, 2.2 V and 0.70 V), and 12.3, 8.4 and 9.6 mV
-for each corner's own design.
+row at the corners it is judged at and a least T - S of 0.12 V at the crossing. The grid steps
+the pedestal by 20 mV up to 300 mV, the drain by 0.2 V up to 3 V and the span by 40 mV from 0.56
+to 0.92 V, and then halves each step around the best point. No pedestal alone gets below 46.8 mV
+at any corner (54.3 mV for one pedestal at every corner). A higher pedestal with twice the drain
+and a shorter span does much better than attempt 3: 12.7, 18.2 and 15.6 mV at tt, slow_cold and
+fast_hot for one design (160 mV, 2.2 V and 0.70 V), and 12.3, 8.4 and 9.6 mV for each corner's
+own design.
 
 Two of these designs were tried on copies of the project, with conv_gamma's staircase changed
 and everything else as in the sign-off:
