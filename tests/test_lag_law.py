@@ -153,3 +153,9 @@ def test_least_reading_takes_the_value_before_its_place(tmp_path):
     log.write_text("t_minus_s_min_v     =  failed at=  3.775295e-05\n")
     with pytest.raises(lag_law.measure.MeasureError):
         lag_law.least_reading(log, "t_minus_s_min_v")
+
+
+def test_worst_keeps_its_sign_and_code_in_either_order():
+    assert lag_law.worst_at(np.array([0.01, -0.03]), [36, 146]) == (-0.03, 146)
+    assert lag_law.worst_at(np.array([-0.03, 0.01]), [146, 36]) == (-0.03, 146)
+    assert lag_law.worst_at(np.array([0.02, 0.05, -0.04]), [0, 36, 73]) == (0.05, 36)

@@ -16,9 +16,9 @@ grows by the same amount.
 Fix
 ---
 
-The levelling drain of attempt 3 adds charge to the sample without raising S, and the lag law
-sized it together with the pedestal and the span so that the swing stays above 1.62 V (Gamma
-conversion attempts, section Attempt 3).
+The levelling drain of attempt 3 adds charge to the sample without raising S, and the first fit
+of the lag law sized it together with the pedestal and the span so that the swing stays above
+1.62 V (Gamma conversion attempts, section Attempt 3).
 
 Runs
 ----
