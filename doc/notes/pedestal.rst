@@ -66,11 +66,11 @@ at code 219), which the pedestal does not reach.
 Runs
 ----
 
-The 20 mV case and the pedestal sweep (62 mV of bow, 4.8 mV at code 1, the flattest transfer at
-60 mV, and -14.8 and +19.5 mV at the corners) come from a one-column development deck with ideal
-phase sources and the same core blocks, run with ngspice outside signoff on codes 0 to 255 in 11
-to 15 points, with a 0.72 V span for the 20 mV case and 0.76 V for the corner sweep. That deck
-was not kept and its runs are not recorded, so these figures cannot be rerun as they stand.
-conv_linear carries the check on the whole circuit, and the lag law's one-column benches run the
-linear staircase with the 60 mV pedestal and with none at every corner (Gamma conversion
-attempts, The lag law).
+The 20 mV case and the pedestal sweep (62 mV of bow, 4.8 mV at code 1, S 25 mV behind at code 0,
+the flattest transfer at 60 mV, and -14.8 and +19.5 mV at the corners) come from a one-column
+development deck with ideal phase sources and the same core blocks, run with ngspice outside
+signoff on codes 0 to 255 in 11 to 15 points, with a 0.72 V span for the 20 mV case and 0.76 V
+for the corner sweep. That deck was not kept and its runs are not recorded, so these figures
+cannot be rerun as they stand. conv_linear carries the check on the whole circuit, and the lag
+law's one-column benches run the linear staircase with the 60 mV pedestal and with none at every
+corner (Gamma conversion attempts, The lag law).
