@@ -48,6 +48,10 @@ class Law:
 
     def samples(self, levels, first_step, pedestal, drain=0.0):
         """Charge held in CM at each code, as volts on S."""
+        return self.trace(levels, first_step, pedestal, drain).held
+
+    def trace(self, levels, first_step, pedestal, drain=0.0):
+        """The held charge and TM1's current at each code, and S just before the first step."""
         levels = _levels(levels)
         rest = levels[0] - first_step
         drain_current = drain / (RAMP_STEPS * self.ut)
@@ -61,21 +65,33 @@ class Law:
         q = spill.advance(q, 1.0)
 
         # ramp
+        start = self.pinch_off(rest) - self.ut * q
         held = np.empty(len(levels))
+        current = np.empty(len(levels))
         before = rest
         for code, level in enumerate(levels):
             q += (self.pinch_off(level) - self.pinch_off(before)) / self.ut
-            source = self.pinch_off(level) - self.ut * ramp.advance(q, self.sample)
-            held[code] = source + drain * (code + self.sample) / RAMP_STEPS
+            sampled = ramp.advance(q, self.sample)
+            held[code] = self.pinch_off(level) - self.ut * sampled + drain * (code + self.sample) / RAMP_STEPS
+            current[code] = self.current(sampled)
             q = ramp.advance(q, 1.0)
             before = level
-        return held
+        return Trace(held, current, float(start))
 
-    def errors(self, levels, first_step, pedestal, drain=0.0, swing=1.0, chain=0.0):
-        """Line errors after endpoint correction, for a line swing and the chain's bow."""
-        levels = _levels(levels)
-        held = self.samples(levels, first_step, pedestal, drain)
-        return endpoint_errors(levels, held) * swing / (levels[-1] - levels[0]) + chain_bow(held, chain)
+    def sources(self, held, drain=0.0):
+        """S itself at each code: the held charge less what the drain has drawn by then."""
+        held = _levels(held)
+        return held - drain * (np.arange(len(held)) + self.sample) / RAMP_STEPS
+
+
+@dataclasses.dataclass(frozen=True)
+class Trace:
+    """A staircase's run by the law: held charge (volts on S) and TM1's current (CM ut a clock) at
+    each code, and S just before the first step."""
+
+    held: np.ndarray
+    current: np.ndarray
+    start: float
 
 
 class _Flow:
@@ -119,13 +135,99 @@ def _levels(levels):
 
 
 def endpoint_errors(levels, samples):
-    """Error of each sample after the gain and offset that map the first and last codes onto the staircase."""
+    """Error of each sample after the gain and offset that map the first and last codes onto the
+    staircase, in the samples' own volts, as the conversion benches take the line's."""
     levels, samples = _levels(levels), _levels(samples)
     if len(levels) != len(samples):
         raise LagError("as many samples as levels are needed")
     if samples[-1] == samples[0] or levels[-1] == levels[0]:
         raise LagError("the samples or the staircase have no span")
-    return -np.array(measure.endpoint_errors(list(samples), list(levels)))
+    return np.array(measure.endpoint_errors(list(levels), list(samples)))
+
+
+@dataclasses.dataclass(frozen=True)
+class Chain:
+    """The line from the held charge: gain in line volts for each held volt, and the chain's bow."""
+
+    gain: float
+    bow: float
+
+    def errors(self, levels, held):
+        """Line errors after endpoint correction, for the held S at the staircase's levels."""
+        return self.gain * endpoint_errors(levels, held) + chain_bow(_levels(held), self.bow)
+
+    def swing(self, held):
+        return self.gain * (held[-1] - held[0])
+
+
+def fit_chain(levels, held, line_levels):
+    """Chain that, with the law's held S, best gives a bench's line levels, and its largest misfit.
+
+    The gain maps the end codes exactly; the bow takes the rest by least squares.
+    """
+    levels, held, line_levels = _levels(levels), _levels(held), _levels(line_levels)
+    if not len(levels) == len(held) == len(line_levels):
+        raise LagError("one held level and one line level are needed for each staircase level")
+    gain = (line_levels[-1] - line_levels[0]) / (held[-1] - held[0])
+    rest = endpoint_errors(levels, line_levels) - gain * endpoint_errors(levels, held)
+    shape = chain_bow(held, 1.0)
+    if np.dot(shape, shape) == 0:
+        raise LagError("no code between the ends to fit the bow on")
+    bow = float(np.dot(shape, rest) / np.dot(shape, shape))
+    return Chain(gain, bow), float(np.abs(rest - bow * shape).max())
+
+
+@dataclasses.dataclass(frozen=True)
+class Headroom:
+    """T over the ramp. T falls by ratio times the charge metered since S's level before the first
+    step, and with B, which the one-way clamp lets droop by droop volts for each e-fold of TM1's
+    current."""
+
+    start: float
+    ratio: float
+    droop: float
+
+    def top(self, trace):
+        return self.start - self.ratio * (trace.held - trace.start) - self.droop * np.log(trace.current)
+
+    def least(self, trace, source):
+        """Least T less S over the ramp."""
+        return float(np.min(self.top(trace) - _levels(source)))
+
+    def lowered(self, volts):
+        return Headroom(self.start - volts, self.ratio, self.droop)
+
+
+def fit_headroom(runs):
+    """Headroom from runs of (the law's trace, T at each code), and the largest misfit of T."""
+    if not runs:
+        raise LagError("no run to fit the headroom on")
+    for trace, top in runs:
+        if len(_levels(top)) != len(trace.held):
+            raise LagError("every run needs one T for each code")
+        if np.any(trace.current <= 0):
+            raise LagError("TM1's current must be positive")
+    terms = np.vstack([np.column_stack([np.ones(len(top)), -(trace.held - trace.start), -np.log(trace.current)])
+                       for trace, top in runs])
+    tops = np.concatenate([top for _, top in runs])
+    (start, ratio, droop), *_ = np.linalg.lstsq(terms, tops, rcond=None)
+    if ratio <= 0:
+        raise LagError("T does not fall as S rises")
+    headroom = Headroom(float(start), float(ratio), float(droop))
+    misfit = max(float(np.abs(headroom.top(trace) - top).max()) for trace, top in runs)
+    return headroom, misfit
+
+
+def best(figure, candidates):
+    """The candidate of smallest figure, with that figure; candidates whose figure is None are left out."""
+    found = None
+    for candidate in candidates:
+        value = figure(candidate)
+        if value is not None and (found is None or value < found[1]):
+            found = (candidate, value)
+    if found is None:
+        raise LagError("no candidate meets the bounds")
+    return found
 
 
 @dataclasses.dataclass(frozen=True)
@@ -161,17 +263,3 @@ def fit(runs, ut, guess=(0.55, 1.3, 0.0, 0.07)):
     if not result.success:
         raise LagError(f"the fit did not converge: {result.message}")
     return law(result.x), float(np.abs(result.fun).max())
-
-
-def fit_chain(law, levels, first_step, pedestal, codes, line_levels, drain=0.0):
-    """Chain bow that, added to the law, best gives a bench's line errors at its codes."""
-    levels = _levels(levels)
-    line_levels = _levels(line_levels)
-    codes = np.asarray(codes, dtype=int)
-    if len(codes) != len(line_levels) or codes[0] != 0 or codes[-1] != len(levels) - 1:
-        raise LagError("the bench's codes must run from the first code to the last, one line level each")
-    measured = endpoint_errors(levels[codes], line_levels) * (line_levels[-1] - line_levels[0]) / (levels[-1] - levels[0])
-    held = law.samples(levels, first_step, pedestal, drain)
-    predicted = endpoint_errors(levels, held)[codes] * (line_levels[-1] - line_levels[0]) / (levels[-1] - levels[0])
-    bow = chain_bow(held, 1.0)[codes]
-    return float(np.dot(bow, measured - predicted) / np.dot(bow, bow))

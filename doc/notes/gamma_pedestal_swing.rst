@@ -16,12 +16,13 @@ grows by the same amount.
 Fix
 ---
 
-The levelling drain of attempt 3 adds charge to the sample without raising S, and the lag law
-sized it together with the pedestal and the span so that the swing stays above 1.62 V (Gamma
-conversion attempts, section Attempt 3).
+The levelling drain of attempt 3 adds charge to the sample without raising S, and the first fit
+of the lag law sized it together with the pedestal and the span so that the swing stays above
+1.62 V (Gamma conversion attempts, section Attempt 3).
 
 Runs
 ----
 
 ``signoff sim signoff/khomet.toml conv_gamma`` at tt, slow_cold and fast_hot, commit 022422f,
-against the same runs at commit 6fac986.
+against the same runs at tt and slow_cold at commit 6fac986. The fast_hot run at 6fac986 timed
+out, so that corner has no figure from before the change.

@@ -23,8 +23,9 @@ gave a line swing of 1.71 V or more, which only cost headroom. The least T less 
 crossing is kept as the project's row tm1_headroom (at least 0.12 V on fast_hot at vdd 3.0 V).
 
 Lowering R0 moved the best pedestal. With the 60 mV pedestal of the first cut the linear INL at
-tt rose from 4.2 mV to 18.2 mV, largest at code 36, and the pedestal was retuned (note Spill
-pedestal).
+tt rose from 4.2 mV (``signoff run`` at commit 07d4e3b) to 18.2 mV, largest at code 36 (``signoff
+sim signoff/khomet.toml conv_linear --corner tt --samples 0 -j 1`` on a copy of commit 6fac986,
+18.176 mV), and the pedestal was retuned (note Spill pedestal).
 
 Runs
 ----
@@ -50,6 +51,7 @@ Runs
      - 20.5 mV
 
 Each row is ``signoff sim signoff/khomet.toml conv_linear --corner fast_hot --at vdd=3.0`` and
-``--corner slow_cold`` on the circuit named. The first row is from commit 1a7e635, the second
-from commit 6fac986, and the third from a copy of the second's run deck with the staircase
-rewritten. The INL at the crossing is the subject of the crossings record.
+``--corner slow_cold`` on the circuit named. The first row is from commit 1a7e635 and the second
+from commit 6fac986. The third is from the decks that signoff wrote in the second row's runs,
+with their staircase include replaced by the 0.74 V span and 48 mV pedestal and run with
+ngspice. The INL at the crossing is the subject of the crossings record.
