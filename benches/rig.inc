@@ -8,7 +8,7 @@ vvddl vddl 0 {vddl}
 vvs vs_src 0 {vdd-0.2}
 rvs vs_src vs 200
 cvs vs 0 100p
-vvb vb_src 0 0.9
+vvb vb_src 0 0.8
 rvb vb_src vb 200
 cvb vb 0 100p
 

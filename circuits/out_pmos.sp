@@ -7,7 +7,9 @@ XTP2 x kp2_b vdd vdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16
 
 * metering PMOS, well at its source
 * 8 um2 of gate for threshold matching to TMR; its Cgs stays near 1% of CO
-XTM2 d b x x sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Short and wide, so the line ends the window near cutoff. At 4/2 it was still 0.2 V above it in
+* strong inversion, and the top codes, precharged closest to their level, ended lower.
+XTM2 d b x x sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * metering sink
 * 2 um keeps its drop small while TM2 is still strongly on

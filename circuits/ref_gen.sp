@@ -3,7 +3,7 @@
 
 * reference PMOS, well at its source
 * same size as TM2 so thresholds and metering lags cancel
-XTMR m m vb vb sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XTMR m m vb vb sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * per-column clamp release, opens with kh
 * 1 um at minimum length, so its drop at the clamp's sub-uA current is negligible
