@@ -65,6 +65,8 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 GAP = 5.0            # between MIM units; a 2 um TopMetal1 trunk keeps 1.64 um from both plates
 MARGIN = 3.0         # vss Metal5 around the array, under the dummies' vias
 TRUNK = 2.0
+GUARD = 2.0          # vss ring around CO on TopMetal1, 1.78 um from the plates
+GUARD_SPACE = 1.8    # from the ring's open ends to T's trunk
 SPACE_M5 = 0.6       # wide Metal5 spacing
 STRAP = 4.0
 TRACK_PITCH, TRACK_WIDTH = 1.0, 0.5
@@ -185,6 +187,30 @@ class Core:
                     self.box(TOPMETAL1, a[2] - 0.5, yc + unit / 2 - STRAP / 2, b[0] + 0.5, yc + unit / 2 + STRAP / 2)
                 else:
                     self.box(TOPMETAL1, xc + unit / 2 - STRAP / 2, b[3] - 0.5, xc + unit / 2 + STRAP / 2, a[1] + 0.5)
+
+        # vss guard ring on TopMetal1 in the gaps around CO, open only where T's trunk leaves.
+        # S jumps by up to 3 V at the hold, and the plates' edges coupled it into T.
+        rows_t = [r for (r, _), net in top_nets.items() if net == "t"]
+        columns_t = [c for (_, c), net in top_nets.items() if net == "t"]
+        west = corner(0, min(columns_t))[0] - GAP / 2
+        east = corner(0, max(columns_t))[0] + unit + GAP / 2
+        south = corner(max(rows_t), 0)[1] - GAP / 2
+        north = corner(min(rows_t), 0)[1] + unit + GAP / 2
+        half = GUARD / 2
+        guard = [(west - half, south - half, west + half, north + half),
+                 (east - half, south - half, east + half, north + half),
+                 (west - half, north - half, east + half, north + half)]
+        left = west - half
+        for net, layer, channel, lowest in sorted(exits, key=lambda entry: entry[2]):
+            if net == "t":
+                trunk = corner(0, channel)[0] - GAP / 2
+                guard.append((left, south - half, trunk - TRUNK / 2 - GUARD_SPACE, south + half))
+                left = trunk + TRUNK / 2 + GUARD_SPACE
+        guard.append((left, south - half, east + half, south + half))
+        for x1, y1, x2, y2 in guard:
+            self.box(TOPMETAL1, x1, y1, x2, y2)
+            xv, yv = (x1 + x2) / 2, (y1 + y2) / 2
+            self.box(TOPVIA1, xv - 0.21, yv - 0.21, xv + 0.21, yv + 0.21)
 
         signal_metal5 = []
 
