@@ -1,7 +1,7 @@
 * Capacitances of the drawn core at S, T and the drain unit
 vvdd vdd 0 {vdd}
 vvs vs 0 {vdd-0.2}
-vvb vb 0 0.9
+vvb vb 0 0.8
 vgate ramp 0 0.5
 
 * one AC source at a time, the other nodes held

@@ -2,7 +2,7 @@
 .option sparse
 vvdd vdd 0 {vdd}
 vvs vs 0 {vdd-0.2}
-vvb vb 0 0.9
+vvb vb 0 0.8
 vgate ramp 0 1.2 ac 1
 vdrain d 0 0
 vkp1 kp1 0 0

@@ -3,7 +3,7 @@ vvdd vdd 0 {vdd}
 vvs vs_src 0 {vdd-0.2}
 rvs vs_src vs 200
 cvs vs 0 100p
-vvb vb_src 0 0.9
+vvb vb_src 0 0.8
 rvb vb_src vb 200
 cvb vb 0 100p
 
