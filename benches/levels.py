@@ -56,8 +56,6 @@ def figures(path, bench):
     if early:
         rows.append(("early_codes_error_mv", f"{max(early) * 1e3:.3f}"))
     rows.append(("restore_alpha", f"{alpha:.5f}"))
-    # code 0's smaller step shows how C_B moves with the level of B
-    rows.append(("restore_alpha_code0", f"{measure.read_alpha(path, 0, least_step=0.1):.5f}"))
     rows.append(("code0_charge_drift_mv", f"{measure.charge_drift(b_from, t_from, b_to, t_to, alpha) * 1e3:.4f}"))
     if bench == "conv_linear":
         rows.append(("history_mv", f"{history(stimulus, levels) * 1e3:.3f}"))

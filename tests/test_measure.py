@@ -190,9 +190,9 @@ def test_pwl_holds_each_level_until_its_change():
 
 # bench scripts
 
-def restore_rows(column, alpha=ALPHA):
+def restore_rows(column):
     return [f"restore_t_from{column} = 1.4", f"restore_b_from{column} = 0.3",
-            f"restore_t_to{column} = 3.1", f"restore_b_to{column} = {0.3 + alpha * 1.7!r}"]
+            f"restore_t_to{column} = 3.1", f"restore_b_to{column} = {0.3 + ALPHA * 1.7!r}"]
 
 
 def conversion_log(levels_by_column, sample=((0.2, 2.9), (0.2, 2.9))):
@@ -200,7 +200,7 @@ def conversion_log(levels_by_column, sample=((0.2, 2.9), (0.2, 2.9))):
     (b_from, t_from), (b_to, t_to) = sample
     rows += [f"sample_b_from = {b_from!r}", f"sample_t_from = {t_from!r}", f"sample_b_to = {b_to!r}",
              f"sample_t_to = {t_to!r}"]
-    rows += restore_rows(7) + restore_rows(0, alpha=0.99)
+    rows += restore_rows(7)
     return "\n".join(rows) + "\n"
 
 
@@ -216,7 +216,6 @@ def test_levels_on_a_straight_linear_transfer(tmp_path, capsys):
     assert "inl_mv = 4.000" in out
     assert f"swing_v = {line[-1] - line[0]:.6f}" in out
     assert f"restore_alpha = {ALPHA:.5f}" in out
-    assert "restore_alpha_code0 = 0.99000" in out
     assert "code0_charge_drift_mv = 0.5000" in out
 
 
