@@ -11,6 +11,13 @@ down until it nears cutoff one threshold above B. B was clamped before the ramp 
 diode-connected PMOS TMR from vb, which matches TM2, so the two thresholds cancel and code 0 lands
 near vb. TM1's threshold cancels too, because the spill sets S one threshold below the staircase before the ramp and only the rise of S reaches T.
 
+TM2 and TMR are both 8 um wide and 1 um long. TM2 must bring the 10 pF line close to cutoff
+within the 28-clock window whatever level it starts from, or the top codes, which start closest
+to their level, end lower than the rest. A 4 um by 2 um TM2 of the same gate area still ended
+about 0.2 V above cutoff and compressed the top of the transfer at vdd 3.0 V (note Linearity at
+the fast, hot, low-supply crossing). Code 0 sits at about 0.84 V and code 255 of the linear
+staircase at about 2.50 V, which leaves 0.5 V of precharge margin at vdd 3.0 V.
+
 None of the blocks carries a bias current. Power goes into charging CM and the line once a line,
 the level shifters' edges and the controller's clock.
 
@@ -55,7 +62,7 @@ Blocks
      - clk rst_n code[63:0] kh[7:0] kp1 kb kc kr kg kp2 kd line_start
 
 Pins of the IP are vdd (3.0 to 3.6 V), vddl (1.08 to 1.32 V), vss, ramp, drain, vs (vdd less 0.2 V, a
-quiet reference), vb (0.9 V), clk (15.625 MHz), rst_n, the codes and the eight lines. Column i's
+quiet reference), vb (0.8 V), clk (15.625 MHz), rst_n, the codes and the eight lines. Column i's
 code is code[8i+7:8i].
 
 Timing

@@ -67,6 +67,14 @@ The four CO bottom plates are closed into one Metal5 block. The rest of Metal5 i
 under the CM units and the dummies, kept 0.6 um from every B shape, and each dummy's top plate
 reaches it through a TopVia1 beside its MIM. No signal wire crosses a plate of another net.
 
+A vss ring on TopMetal1, 2 um wide, runs in the gaps around the four CO units and reaches the
+vss sheet through a TopVia1 in each of its pieces. It is open only where T's trunk leaves to the
+south. Without it the edges of the CO plates faced CM's across 5 um, and S, which jumps by up to
+3 V at the hold, coupled into T through about 4 fF of the 7.2 fF between them. T then rose
+above vdd after a code-0 hold at fast_hot (note Kick of the hold on T). With the ring S and T
+share 3.3 fF, nearly all of it along T's trunk between the two CM plates south of CO, where the
+channel has no room for a guard. The ring adds about 9 fF from T to vss.
+
 Matching
 --------
 
@@ -124,17 +132,21 @@ estimated loads of 16, 16 and 12 fF:
      - largest couplings
      - total
    * - T
-     - 22.1
-     - B 19.3, S 7.2
-     - 52.0
+     - 30.8
+     - B 19.3, S 3.3
+     - 57.0
    * - S
-     - 80.4
-     - T 7.2, vdd 6.8
-     - 98.5
+     - 85.7
+     - vdd 6.8, T 3.3
+     - 102.2
    * - B
-     - 43.2
+     - 45.2
      - T 19.3, vb 5.8, vdd 5.0
-     - 79.5
+     - 81.7
+
+These are from the netlist that ``signoff sim signoff/khomet_core.toml conv_linear`` extracted
+at commit f71fea6 (netlists/core.spice in its output folder). Before the guard ring around CO
+(commit 28882b4) T had 22.0 fF to vss and 7.2 fF to S.
 
 The linear transfer (endpoint-fit INL, conv_linear):
 
@@ -161,6 +173,10 @@ The linear transfer (endpoint-fit INL, conv_linear):
      - 2.173 mV
      - 5.520 mV
      - 1.313 mV
+   * - extracted core, TM2 and TMR 8/1, vb 0.80 V, guard ring around CO
+     - 4.926 mV
+     - 9.021 mV
+     - 5.138 mV
 
 The first three rows are on the first staircase (60 mV pedestal, R0 0.95 V). There the
 extracted core missed the specification's 12.5 mV at slow_cold, and so did the schematic
@@ -169,6 +185,11 @@ belonged to the staircase's start state (note Linearity of the extracted core). 
 ``signoff run signoff/khomet_core.toml`` in ``.ci/run`` from a clean clone of commit 8028cb4,
 which ends SIGNOFF PASS with DRC, LVS, extraction and both faults (cm_unit_dummy and
 tm1_body_to_s, each caught by LVS).
+The last row is ``signoff sim signoff/khomet_core.toml conv_linear`` at each corner at commit
+f71fea6. Without the compression of the top codes that the 4/2 TM2 gave, the transfer bows the
+other way by up to 9 mV at slow_cold (note Linearity at the fast, hot, low-supply crossing).
+DRC and LVS of that commit's layout pass (``signoff run signoff/khomet_core.toml --only
+drc,lvs``).
 
 Runs
 ----

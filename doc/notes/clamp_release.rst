@@ -47,8 +47,48 @@ not hold in that clock. The order of the edges must stay, because B has to float
 moves T. A smaller TBR, or a dummy switch that takes back its charge, would keep B above ground;
 that is a circuit change and is not made here.
 
+On the extracted core
+---------------------
+
+The same readings on the extracted core, with TM2 and TMR at 8/1, vb at 0.80 V and T screened
+from S (note Linearity at the fast, hot, low-supply crossing, note Kick of the hold on T), keep B
+above ground in that clock at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - B at 257 + 40 ns, code 0
+     - code 255
+     - fall of B and T at code 0
+     - in line millivolts
+   * - tt
+     - +219 mV
+     - +146 mV
+     - 54 mV and 53 mV
+     - -2.9 mV
+   * - slow_cold
+     - +104 mV
+     - +33 mV
+     - 47 mV and 46 mV
+     - -2.3 mV
+   * - fast_hot
+     - +366 mV
+     - +282 mV
+     - 60 mV and 59 mV
+     - -3.5 mV
+
+The fall is about a third of the schematic's, which fits the larger capacitance that the
+extraction puts from B and T to vss (about 65 fF against 28 fF of estimated wire), while the
+charge, in line millivolts, stays about the same. Code 255 at slow_cold keeps the least room, 33 mV. It was
+138 mV at commit 28882b4, where the kick of the hold still lifted B by about 0.1 V before the
+release. The phase order is unchanged.
+
 Runs
 ----
 
 ``signoff sim signoff/khomet.toml conv_linear --corner CORNER`` at tt, slow_cold and fast_hot,
 commit 6d8ebf2 (readings restore_b_from0, restore_b_from7 and the held sample of code 0).
+The extracted core's figures are ``signoff sim signoff/khomet_core.toml conv_linear --corner
+CORNER`` at commit f71fea6 (readings restore_b_from0, restore_b_from7, sample_b_to and
+sample_t_to), and code 255 at commit 28882b4 is the same run at slow_cold on that commit.
