@@ -16,7 +16,7 @@ within the 28-clock window whatever level it starts from, or the top codes, whic
 to their level, end lower than the rest. A 4 um by 2 um TM2 of the same gate area still ended
 about 0.2 V above cutoff and compressed the top of the transfer at vdd 3.0 V (note Linearity at
 the fast, hot, low-supply crossing). Code 0 sits at about 0.84 V and code 255 of the linear
-staircase at about 2.50 V, which leaves 0.5 V of precharge margin at vdd 3.0 V.
+staircase at about 2.51 V, which leaves 0.49 V of precharge margin at vdd 3.0 V.
 
 None of the blocks carries a bias current. Power goes into charging CM and the line once a line,
 the level shifters' edges and the controller's clock.
@@ -149,8 +149,8 @@ span and drain, given at 27 C:
      - 0.76 V
      - 1.1 V
    * - linear
-     - 49 mV
-     - 0.233 mV/K
+     - 45 mV
+     - 0.26 mV/K
      - 0.74 V
      - none
 

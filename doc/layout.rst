@@ -177,6 +177,10 @@ The linear transfer (endpoint-fit INL, conv_linear):
      - 4.926 mV
      - 9.021 mV
      - 5.138 mV
+   * - the same, linear pedestal 45 mV rising 0.26 mV/K
+     - 3.384 mV
+     - 2.552 mV
+     - 3.031 mV
 
 The first three rows are on the first staircase (60 mV pedestal, R0 0.95 V). There the
 extracted core missed the specification's 12.5 mV at slow_cold, and so did the schematic
@@ -185,11 +189,12 @@ belonged to the staircase's start state (note Linearity of the extracted core). 
 ``signoff run signoff/khomet_core.toml`` in ``.ci/run`` from a clean clone of commit 8028cb4,
 which ends SIGNOFF PASS with DRC, LVS, extraction and both faults (cm_unit_dummy and
 tm1_body_to_s, each caught by LVS).
-The last row is ``signoff sim signoff/khomet_core.toml conv_linear`` at each corner at commit
-f71fea6. Without the compression of the top codes that the 4/2 TM2 gave, the transfer bows the
-other way by up to 9 mV at slow_cold (note Linearity at the fast, hot, low-supply crossing).
-DRC and LVS of that commit's layout pass (``signoff run signoff/khomet_core.toml --only
-drc,lvs``).
+The last two rows are ``signoff sim signoff/khomet_core.toml conv_linear`` at each corner at
+commits f71fea6 and b679843. Without the compression of the top codes that the 4/2 TM2 gave,
+the transfer bowed the other way by up to 9 mV at slow_cold until the linear staircase's
+pedestal was retuned (notes Linearity at the fast, hot, low-supply crossing and Spill
+pedestal). DRC and LVS of that layout pass (``signoff run signoff/khomet_core.toml --only
+drc,lvs`` at commit fd28232, whose layout is that of f71fea6 and b679843).
 
 Runs
 ----

@@ -22,8 +22,9 @@ Fix
 None in the layout. The pedestal and span of the staircase are the lever. With the later
 staircase that follows absolute temperature (48 mV pedestal, 0.74 V span, commit c246c19), the
 same extracted core gives 2.986, 6.456 and 8.704 mV at tt, slow_cold and fast_hot. With the
-pedestal law of the linear staircase now in use (49 mV rising 0.233 mV/K) and the drain unit
-drawn, the extracted core gives 2.173, 5.520 and 1.313 mV, and khomet_core signs off.
+pedestal law of commit faf45c6 (49 mV rising 0.233 mV/K) and the drain unit drawn, the
+extracted core gives 2.173, 5.520 and 1.313 mV, and khomet_core signs off. The law was retuned
+later for the 8/1 output stage (note Spill pedestal).
 
 Runs
 ----

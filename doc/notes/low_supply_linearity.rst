@@ -34,19 +34,21 @@ so vb went from 0.90 V to 0.80 V. Before the run we expected an INL of 2 to 5 mV
 crossing, a top level near 2.505 V at every corner at vdd 3.0 V and B0 near 0.15 V at
 slow_cold.
 
-The mend leaves the top of the staircase mode at 2.50 V at vdd 3.0 V, so the table mode's fine
-lead-in (about 55 mV) still leaves 0.44 V of precharge margin. The crossing is kept as the row
+The mend leaves the top of the staircase mode at 2.51 V at vdd 3.0 V at every corner, so the
+table mode's fine lead-in (about 55 mV) still leaves about 0.44 V of precharge margin. The crossing is kept as the row
 linearity_low_supply of the core configuration.
 
-With the compression gone, slow_cold shows a bow of the other sign (9.0 mV at code 73, errors
-negative from code 7 to 219) that the compression used to cover. It is inside the limit, and
-the staircase's pedestal and span were not retuned for it.
+With the compression gone, every corner showed a bow of the other sign that the compression
+used to cover, largest at slow_cold (9.0 mV at code 73, errors negative from code 7 to 219).
+The linear staircase's pedestal had been tuned against the compression, so it was retuned to
+45 mV at 27 C rising 0.26 mV/K (note Spill pedestal).
 
 Runs
 ----
 
 Every row is ``signoff sim signoff/khomet_core.toml conv_linear`` on the extracted core, with
-``--corner fast_hot --at vdd=3.0``, ``--corner tt --at vdd=3.0`` or ``--corner slow_cold``.
+``--corner fast_hot --at vdd=3.0``, ``--corner tt --at vdd=3.0`` or ``--corner slow_cold``
+(``--at vdd=3.0`` on the last row, which is the same corner).
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +81,13 @@ Every row is ``signoff sim signoff/khomet_core.toml conv_linear`` on the extract
      - 9.02 mV
      - 2.500 V, 2.497 V
      - 0.153 V
+   * - b679843 (and the pedestal retuned)
+     - 2.70 mV
+     - 0.846 V, 2.506 V
+     - 3.77 mV
+     - 2.55 mV
+     - 2.508 V, 2.506 V
+     - 0.150 V
 
 The test bench of TM2 alone is a scratch deck outside the project (sg13_hv_pmos at the kit's
 tt, ss and ff corners, at 27, -20 and 85 C, with TD, 3 kOhm and 10 pF, and TMR charging

@@ -37,7 +37,7 @@ A pedestal proportional to absolute temperature was tried first. After R0 was lo
 0.80 V (note TM1 headroom at the low supply), 48 mV at 27 C scaled that way gave 4.1 mV at tt
 and 6.6 mV at slow_cold, but 9.8 mV at fast_hot, where the first codes still sat high. The
 lag grows faster than absolute temperature, because I0 rises with it too, so the linear
-staircase now uses 49 mV at 27 C rising 0.233 mV/K (tc1 = 4.76e-3/K, 38 mV at -20 C and 63 mV
+staircase then used 49 mV at 27 C rising 0.233 mV/K (tc1 = 4.76e-3/K, 38 mV at -20 C and 63 mV
 at 85 C). The gamma staircase has its own pedestal and law.
 
 .. list-table::
@@ -59,8 +59,40 @@ at 85 C). The gamma staircase has its own pedestal and law.
 The first row is from copies of the run decks of commit 909443f with the staircase rewritten
 (tt and slow_cold) and ``signoff sim signoff/khomet.toml conv_linear --corner fast_hot`` at
 commit c246c19. The second row is ``signoff sim signoff/khomet.toml conv_linear`` at each corner
-at commit faf45c6. At slow_cold the largest error is now at the top codes (+7.4 mV
+at commit faf45c6. At slow_cold the largest error was then at the top codes (+7.4 mV
 at code 219), which the pedestal does not reach.
+
+That top-code error was TM2's compression at the low supply. Once TM2 and TMR went to 8/1
+(note Linearity at the fast, hot, low-supply crossing), the transfer bowed the other way at
+every corner, with codes 7 to 219 below the endpoint line, most at -20 C. A smaller pedestal
+leaves S a little further behind at the ramp's start, which lowers code 0 and the codes just
+after it against the rest, so the law was retuned on the extracted core. Near the optimum each millivolt of pedestal moves
+code 36 by about 1.3 mV and code 146 by about 0.8 mV at every corner. The linear staircase now
+uses 45 mV at 27 C rising 0.26 mV/K (tc1 = 5.78e-3/K, 32.8 mV at -20 C and 60.1 mV at 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - linear staircase, TM2 and TMR 8/1, extracted core
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 49 mV, rising 0.233 mV/K
+     - 4.93 mV
+     - 9.02 mV
+     - 5.14 mV
+   * - 44 mV, rising 0.27 mV/K
+     - 4.77 mV
+     - 1.63 mV
+     - 2.74 mV
+   * - 45 mV, rising 0.26 mV/K
+     - PED_TT
+     - PED_SC
+     - PED_FF
+
+Each row is ``signoff sim signoff/khomet_core.toml conv_linear`` at the corner: the first at
+commit f71fea6, the second on a copy of commit 4cbfe55 with khomet/stimuli.py changed to that law
+and the stimuli rewritten by ``make stimuli``, the third at commit b679843.
 
 Runs
 ----
