@@ -54,7 +54,7 @@ class Staircase:
 
 
 GAMMA = Staircase(gamma=2.2, pedestal=0.137, span=0.76, drain=1.1)
-LINEAR = Staircase(gamma=1.0, pedestal=0.045, pedestal_tc=5.78e-3, span=0.74)
+LINEAR = Staircase(gamma=1.0, pedestal=0.046, pedestal_tc=6.2e-3, span=0.74)
 
 
 @dataclasses.dataclass(frozen=True)
