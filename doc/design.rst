@@ -149,8 +149,8 @@ span and drain, given at 27 C:
      - 0.76 V
      - 1.1 V
    * - linear
-     - 45 mV
-     - 0.26 mV/K
+     - 46 mV
+     - 0.285 mV/K
      - 0.74 V
      - none
 

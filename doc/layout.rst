@@ -177,10 +177,10 @@ The linear transfer (endpoint-fit INL, conv_linear):
      - 4.926 mV
      - 9.021 mV
      - 5.138 mV
-   * - the same, linear pedestal 45 mV rising 0.26 mV/K
-     - 3.384 mV
-     - 2.552 mV
-     - 3.031 mV
+   * - the same, linear pedestal 46 mV rising 0.285 mV/K
+     - 2.430 mV
+     - 2.415 mV
+     - 5.152 mV
 
 The first three rows are on the first staircase (60 mV pedestal, R0 0.95 V). There the
 extracted core missed the specification's 12.5 mV at slow_cold, and so did the schematic
@@ -190,11 +190,11 @@ belonged to the staircase's start state (note Linearity of the extracted core). 
 which ends SIGNOFF PASS with DRC, LVS, extraction and both faults (cm_unit_dummy and
 tm1_body_to_s, each caught by LVS).
 The last two rows are ``signoff sim signoff/khomet_core.toml conv_linear`` at each corner at
-commits f71fea6 and b679843. Without the compression of the top codes that the 4/2 TM2 gave,
+commits f71fea6 and 58efb48. Without the compression of the top codes that the 4/2 TM2 gave,
 the transfer bowed the other way by up to 9 mV at slow_cold until the linear staircase's
 pedestal was retuned (notes Linearity at the fast, hot, low-supply crossing and Spill
 pedestal). DRC and LVS of that layout pass (``signoff run signoff/khomet_core.toml --only
-drc,lvs`` at commit fd28232, whose layout is that of f71fea6 and b679843).
+drc,lvs`` at commit fd28232, whose layout is that of f71fea6 and 58efb48).
 
 Runs
 ----

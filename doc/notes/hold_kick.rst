@@ -20,8 +20,8 @@ Fix
 
 A vss ring on TopMetal1 now runs in the gaps around CO, open only where T's trunk leaves (Khomet
 core layout, section Capacitor array). S and T now share 3.3 fF, and T has about 9 fF more to
-vss. In the hold bench at fast_hot the code-0 columns' T now sits at 3.527 V after the hold and
-3.533 V 22 us later, 67 mV below vdd. In conv_linear the rise of code 0's T at its hold fell from
+vss. In the hold bench at fast_hot the code-0 columns' T now sits at 3.529 V after the hold and
+3.535 V 22 us later, 65 mV below vdd. In conv_linear the rise of code 0's T at its hold fell from
 0.17 V to 0.06 V at tt with vdd 3.0 V, from 0.14 V to 0.04 V at slow_cold and from 0.20 V to
 0.08 V at ff, 85 C and 3.0 V.
 
@@ -45,14 +45,14 @@ Runs
      - 3.676 V
      - 3.679 V
      - 0.568 mV
-   * - b679843
+   * - 58efb48
      - 3.3 fF
-     - 3.527 V
-     - 3.533 V
+     - 3.529 V
+     - 3.535 V
      - 0.537 mV
 
 The held levels are ``signoff sim signoff/khomet.toml hold --corner fast_hot`` (readings
 held_t_from0 and held_t_to0). The first row was run from a copy of commit 28882b4, the second
-at commit b679843. S to T is the extracted netlist of each run (core.spice). The rise of T at
+at commit 58efb48. S to T is the extracted netlist of each run (core.spice). The rise of T at
 the hold is sample_t_from less vs in ``signoff sim signoff/khomet_core.toml conv_linear`` at
 commit 28882b4 and at commit f71fea6.

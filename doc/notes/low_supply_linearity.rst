@@ -34,14 +34,14 @@ so vb went from 0.90 V to 0.80 V. Before the run we expected an INL of 2 to 5 mV
 crossing, a top level near 2.505 V at every corner at vdd 3.0 V and B0 near 0.15 V at
 slow_cold.
 
-The mend leaves the top of the staircase mode at 2.51 V at vdd 3.0 V at every corner, so the
-table mode's fine lead-in (about 55 mV) still leaves about 0.44 V of precharge margin. The crossing is kept as the row
+The mend leaves the top of the staircase mode at or below 2.507 V at vdd 3.0 V at every corner,
+so the table mode's fine lead-in (about 55 mV) still leaves about 0.44 V of precharge margin. The crossing is kept as the row
 linearity_low_supply of the core configuration.
 
 With the compression gone, every corner showed a bow of the other sign that the compression
 used to cover, largest at slow_cold (9.0 mV at code 73, errors negative from code 7 to 219).
 The linear staircase's pedestal had been tuned against the compression, so it was retuned to
-45 mV at 27 C rising 0.26 mV/K (note Spill pedestal).
+46 mV at 27 C rising 0.285 mV/K (note Spill pedestal).
 
 Runs
 ----
@@ -81,12 +81,12 @@ Every row is ``signoff sim signoff/khomet_core.toml conv_linear`` on the extract
      - 9.02 mV
      - 2.500 V, 2.497 V
      - 0.153 V
-   * - b679843 (and the pedestal retuned)
-     - 2.70 mV
-     - 0.846 V, 2.506 V
-     - 3.77 mV
-     - 2.55 mV
-     - 2.508 V, 2.506 V
+   * - 58efb48 (and the pedestal retuned)
+     - 2.27 mV
+     - 0.846 V, 2.501 V
+     - 2.40 mV
+     - 2.42 mV
+     - 2.506 V, 2.507 V
      - 0.150 V
 
 The test bench of TM2 alone is a scratch deck outside the project (sg13_hv_pmos at the kit's
