@@ -28,15 +28,17 @@ Fix
 TM2 and TMR are 8 um by 1 um, four times the current factor of 4 by 2 at the same gate area, so
 TM2's gate capacitance on B, alpha and the threshold matching stay where they were. The same
 test bench gave a bow of 2.7 mV and a fall of 12 mV from B = 0.1 V to 1.9 V, lowered line less B
-by 0.17 to 0.22 V and raised B's clamp level by 0.08 to 0.13 V. The line therefore fell by about
-0.09 V at every corner, and B0 at slow_cold rose by about 0.08 V. That rise pays for a lower vb,
-so vb went from 0.90 V to 0.80 V. Before the run we expected an INL of 2 to 5 mV at the
-crossing, a top level near 2.505 V at every corner at vdd 3.0 V and B0 near 0.15 V at
-slow_cold.
+by 0.17 to 0.22 V and raised B's clamp level by 0.08 to 0.13 V. The line should therefore fall
+by about 0.09 V at every corner, and B0 at slow_cold rise by about 0.08 V. That rise pays for a
+lower vb, so vb went from 0.90 V to 0.80 V. Before the run we expected an INL of 2 to 5 mV at
+the crossing, a top level near 2.505 V at every corner at vdd 3.0 V and B0 near 0.15 V at
+slow_cold, and the runs below agree. At slow_cold the 8/1 devices alone, with vb left at
+0.90 V, moved code 0 by -95 mV, code 255 by -62 mV and B0 by +68 mV, and lowering vb by 0.1 V
+then moved them by -83, -82 and -86 mV.
 
 The mend leaves the top of the staircase mode at or below 2.507 V at vdd 3.0 V at every corner,
-so the table mode's fine lead-in (about 55 mV) still leaves about 0.44 V of precharge margin. The crossing is kept as the row
-linearity_low_supply of the core configuration.
+so the table mode's fine lead-in (about 55 mV) still leaves about 0.44 V of precharge margin.
+The crossing is kept as the row linearity_low_supply of the core configuration.
 
 With the compression gone, every corner showed a bow of the other sign that the compression
 used to cover, largest at slow_cold (9.0 mV at code 73, errors negative from code 7 to 219).
@@ -89,7 +91,9 @@ Every row is ``signoff sim signoff/khomet_core.toml conv_linear`` on the extract
      - 2.506 V, 2.507 V
      - 0.150 V
 
-The test bench of TM2 alone is a scratch deck outside the project (sg13_hv_pmos at the kit's
-tt, ss and ff corners, at 27, -20 and 85 C, with TD, 3 kOhm and 10 pF, and TMR charging
-2.08 pF from 0 V for 0.544 us through TBH and TBR); it was not kept, because conv_linear carries
-the check on the whole circuit.
+The run with vb at 0.90 V is ``signoff sim signoff/khomet_core.toml conv_linear --corner
+slow_cold --at vdd=3.0`` on a copy of commit f71fea6 with vb set back to 0.90 V in
+benches/rig.inc. The test bench of TM2 alone is a scratch deck outside the project
+(sg13_hv_pmos at the kit's tt, ss and ff corners, at 27, -20 and 85 C, with TD, 3 kOhm and
+10 pF, and TMR charging 2.08 pF from 0 V for 0.544 us through TBH and TBR). It was not kept,
+because conv_linear carries the check on the whole circuit.

@@ -66,8 +66,9 @@ That top-code error was TM2's compression at the low supply. Once TM2 and TMR we
 (note Linearity at the fast, hot, low-supply crossing), the transfer bowed the other way at
 every corner, with codes 7 to 219 below the endpoint line, most at -20 C. A smaller pedestal
 leaves S a little further behind at the ramp's start, which lowers code 0 and the codes just
-after it against the rest, so the law was retuned on the extracted core. Near the optimum each millivolt of pedestal moves
-code 36 by about 1.3 mV and code 146 by about 0.8 mV at every corner. At 85 C the passives
+after it against the rest, so the law was retuned on the extracted core. Near the optimum each
+millivolt of pedestal moves code 36 by about 1.3 mV and code 146 by about 0.8 mV at every
+corner. At 85 C the passives
 decide: 60.1 mV gave fast_hot 3.0 mV but its wcs crossing 11.2 mV (first codes high), while
 62.5 mV gave 5.1 and 7.9 mV. The linear staircase now uses 46 mV at 27 C rising 0.285 mV/K
 (tc1 = 6.2e-3/K, 32.6 mV at -20 C and 62.5 mV at 85 C).
@@ -99,7 +100,8 @@ decide: 60.1 mV gave fast_hot 3.0 mV but its wcs crossing 11.2 mV (first codes h
 Each row is ``signoff sim signoff/khomet_core.toml conv_linear`` at the corner: the first at
 commit f71fea6, the second on a copy of commit 4cbfe55 with khomet/stimuli.py changed to that law
 and the stimuli rewritten by ``make stimuli``, the third at commit b679843 and the last at
-commit 58efb48. The wcs crossing is in Crossings.
+commit 58efb48. The wcs figures are the fast_hot deck of commits b679843 and 58efb48 run with
+wcs passives, as described in Crossings.
 
 Runs
 ----
