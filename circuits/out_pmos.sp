@@ -7,8 +7,9 @@ XTP2 x kp2_b vdd vdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16
 
 * metering PMOS, well at its source
 * 8 um2 of gate for threshold matching to TMR; its Cgs stays near 1% of CO
-* Short and wide, so the line ends the window near cutoff. At 4/2 it was still 0.2 V above it in
-* strong inversion, and the top codes, precharged closest to their level, ended lower.
+* Short and wide, so the line ends the window near cutoff whatever level it starts from. A longer
+* device of the same area ends in strong inversion, and the top codes, which start closest to
+* their level, then end lower than the rest.
 XTM2 d b x x sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * metering sink
