@@ -45,6 +45,43 @@ used to cover, largest at slow_cold (9.0 mV at code 73, errors negative from cod
 The linear staircase's pedestal had been tuned against the compression, so it was retuned to
 46 mV at 27 C rising 0.285 mV/K (note Spill pedestal).
 
+Other rows
+----------
+
+The mend moved the other rows as follows, all still met except the gamma rows, which were
+already out of reach:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before (CI of commit 83e9f31)
+     - after
+   * - swing, tt / slow_cold / fast_hot
+     - 1.647 / 1.621 / 1.657 V
+     - 1.672 / 1.656 / 1.679 V
+   * - gamma conversion, tt / slow_cold / fast_hot
+     - 30.2 / 25.4 / 38.6 mV
+     - 35.7 / 29.6 / 43.6 mV
+   * - threshold compensation goal, largest distance from tt
+     - 2.97 mV
+     - 5.19 mV
+   * - threshold mismatch, sigma of 20 samples at tt
+     - 1.60 mV
+     - 2.37 mV
+   * - hold_level and hold_line at fast_hot
+     - 0.568 and 0.027 mV
+     - 0.537 and 0.039 mV
+   * - tm1_headroom at ff, 85 C and 3.0 V
+     - 0.278 V
+     - 0.254 V
+
+The gamma staircase keeps its own pedestal, which was tuned with the compression in place, and
+its error grew by about 5 mV at every corner. The after column is ``signoff sim
+signoff/khomet.toml`` of conv_gamma at commit f71fea6 (the gamma staircase has not changed
+since), of thresh (at tt, slow_cold and fast_hot, and ``--corner tt --samples 20``) and hold at
+commit 58efb48, and tm1_headroom from the crossing's run at 58efb48.
+
 Runs
 ----
 
