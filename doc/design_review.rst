@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the requirements
 and the plan. Findings 1 to 16 are theirs, cases S1 to S3 come from a second reading of the plan,
-cases R1 to R5 come from the review of the revised plan after the first cut, and each is given
-with the failing case, its severity, the fix or the reason for none, the run that covers it and
+cases R1 to R5 come from the review of the revised plan after the first cut, cases B1 to B9 from a
+review of the built design, and T1 to T7 and K1 to K4 from the review of the table mode and its
+trials (the last two tables). Each is given with the failing case, its severity, the fix or the reason for none, the run that covers it and
 what that run measured. Unless a line says
 otherwise, the figures come from ``signoff run signoff/khomet.toml`` on the schematic with
 estimated wire loads, at commit 07d4e3b.
@@ -31,7 +32,10 @@ estimated wire loads, at commit 07d4e3b.
      - the sample moves to CO's bottom plate B, and T is restored to vs before the drive
      - conv_gamma, B before the drive at codes 0 and 255, inside 0.13 to 2.1 V
      - 0.109 to 1.790 V at slow_cold, 0.288 to 2.005 V at fast_hot; code 0 at slow_cold is 21 mV
-       under the plan's 0.13 V but above ground
+       under the plan's 0.13 V but above ground. With TM2 and TMR at 8/1 and vb at 0.80 V
+       (case B1), 0.093 to 1.747 V at slow_cold and 0.309 to 1.980 V at fast_hot, code 0 at
+       slow_cold 37 mV under 0.13 V and still above ground (signoff sim conv_gamma at each
+       corner, commit f71fea6)
    * - 3
      - TM1's body tied to S forward-biases its drain junction in hold and empties the sample
      - high
@@ -49,7 +53,8 @@ estimated wire loads, at commit 07d4e3b.
      - TBR is an NMOS switch on kc
      - conv_gamma, B0 at the end of reset (b0_v)
      - 0.201 V at slow_cold, 0.307 V at tt, 0.436 V at fast_hot; the comparison with a separate
-       measurement of TMR's threshold is not run yet
+       measurement of TMR's threshold is not run yet. After case B1, 0.175, 0.289 and 0.431 V
+       (signoff sim conv_linear at each corner, commit 58efb48)
    * - 5
      - the clamp only sources current, so B creeps back after T stops, longer for early codes
      - medium
@@ -128,7 +133,10 @@ estimated wire loads, at commit 07d4e3b.
      - conv_gamma at every corner
      - 116.2 mV at tt, 98.5 to 143.2 mV over the corners (attempt 1); 29.3, 25.7 and 38.6 mV at
        tt, slow_cold and fast_hot with the levelling drain (attempt 3, commit f34bf34), still
-       pending after three recorded attempts
+       pending after three recorded attempts. make lag at 5928cc3 and trials on copies (case B4):
+       one staircase (160 mV, 2.2 V, 0.70 V) gave 11.8, 15.7 and 13.4 mV on the circuit before
+       case B1, and 27.7 mV at ff, 85 C, 3.0 V (Gamma conversion attempts, Where the rows
+       stand)
    * - 14
      - TM2's gate charge couples the line step into B, with a voltage dependence
      - medium
@@ -141,13 +149,17 @@ estimated wire loads, at commit 07d4e3b.
      - medium
      - the code registers sit behind the kit's clock gate and load once a line
      - power at tt, analog from ngspice and logic from OpenSTA with the bench's activity
-     - 9.79 uW per column, of which 3.80 uW is logic
+     - 9.79 uW per column, of which 3.80 uW is logic. With the logic taken from the routed
+       netlist (case B5), 12.26 uW, of which 6.06 uW is logic (signoff sim power at tt, commit
+       ea72992)
    * - 16
      - an absolute window around the plan's nominal lets a corner sit up to 60 mV from typical
      - medium
      - the threshold row is a goal on the distance from the typical corner's mid-code level
      - thresh at every process corner at nominal supply, and 20 mismatch samples at tt
-     - 12.9 mV from typical (ss process), sigma 2.05 mV
+     - 12.9 mV from typical (ss process), sigma 2.05 mV; after case B1, 5.19 mV from typical
+       (signoff sim thresh at each corner, commit 58efb48) and sigma 2.37 mV over 20 samples
+       (the same at tt, commit 58efb48)
    * - S1
      - after code 255, grounding B drags T 2 V low; a 50 kOhm TR does not recover in a 128 ns kb
        pulse, the floating B is lifted above B0 and the next line is off by hundreds of millivolts
@@ -184,7 +196,9 @@ estimated wire loads, at commit 07d4e3b.
      - the project's row tm1_headroom, least T less S of the code-255 column on fast_hot at
        vdd 3.0 V, at least 0.12 V; conv_linear prints s0_v at every corner
      - 0.270 V at the crossing (0.039 V in the first cut); S0 0.108 V at slow_cold (signoff sim
-       conv_linear, commit faf45c6); the INL at the crossing is listed (Crossings)
+       conv_linear, commit faf45c6); the INL at the crossing was listed (Crossings) and is now the
+       row linearity_low_supply (case B1): 2.27 mV with 0.254 V of headroom (signoff sim
+       conv_linear at fast_hot and vdd 3.0 V, commit 58efb48)
    * - R2
      - one start state cannot serve both staircases, and the plan's law missed the linear one
      - high
@@ -192,7 +206,9 @@ estimated wire loads, at commit 07d4e3b.
        needed moderate inversion, not a spill term (Gamma conversion attempts)
      - conv_linear and conv_gamma at every corner after each attempt
      - linear INL 3.2, 7.4 and 2.3 mV at tt, slow_cold and fast_hot with 49 mV rising 0.233 mV/K
-       (commit faf45c6); gamma with 137 mV and the drain, attempt 3
+       (commit faf45c6); gamma with 137 mV and the drain, attempt 3. make lag fits the law on both
+       staircases at every corner: S within 0.8 to 1.1 mV in sample, conv_gamma within 1.3 to
+       3.6 mV out of sample (commit 5928cc3, case B4)
    * - R3
      - a transistor drain on S breaks the threshold mismatch row
      - high
@@ -206,7 +222,8 @@ estimated wire loads, at commit 07d4e3b.
      - the drain's size and temperature behaviour were wrong in the plan
      - medium
      - sized by the fitted law (a 1.1 V fall at 27 C on one unit, proportional to absolute
-       temperature), with the gamma pedestal retuned to 137 mV
+       temperature), with the gamma pedestal retuned to 137 mV. By the law refitted in case B4 the
+       best drain is about 2.2 V at 27 C with a 160 mV pedestal and a 0.70 V span, not 1.1 V
      - conv_gamma at every corner
      - 29.3, 25.7 and 38.6 mV at tt, slow_cold and fast_hot (attempt 3, signoff sim at commit
        f34bf34); the gamma rows stay pending, out of reach after three attempts
@@ -228,10 +245,200 @@ run: B floats between clock 257 and the drive, TR lifts T by about 2 V, and B fo
 alpha of that (restore_alpha). It gives C_B / CO = 1.26 % at tt (about 25 fF on 2 pF), 1.12 %
 at slow_cold and 1.44 % at fast_hot. That fits the circuit's own capacitances: 12 fF of
 estimated wire, about 2 fF of TB and TBR drain, and the remaining 11 fF in TM2's 8 um2 gate,
-which near threshold is well under its 37 fF of oxide. Code 0's smaller restore step gives
-1.19 % at tt (restore_alpha_code0), so C_B moves little with the level of B, and code 0's figure
-would change by about 0.01 mV with it. Once the core is extracted, the parasitic of CO's bottom
+which near threshold is well under its 37 fF of oxide. Code 0's smaller restore step once gave
+1.19 % at tt, so C_B moves little with the level of B. That step came mostly from the kick of
+the hold through S, and with T screened from S (case B7) it is under 0.1 V and of either sign,
+so only the code-255 alpha is printed now. Once the core is extracted, the parasitic of CO's bottom
 plate adds to C_B and enters alpha the same way.
 
 Minor points from the review: vs is a quiet reference, and the benches give it 200 Ohm and 100 pF;
 TR's on-resistance during the drive is part of the restore, and the conversion benches include it.
+
+Review of the built design
+--------------------------
+
+A later review took the built design as a new user would, from a clean clone and the README,
+and worked its cases against the runs. Its cases are B1 to B9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - measured now
+   * - B1
+     - at ff, 85 C and vdd 3.0 V the linear INL was 12.89 mV on the extracted core (15.4 mV on
+       the schematic); TM2 at 4/2 ended the drive window still in strong inversion, so the top
+       codes, precharged only 0.36 V above their level, were compressed
+     - high
+     - TM2 and TMR 8/1 at the same gate area, vb 0.80 V, the linear pedestal retuned to 46 mV at
+       27 C rising 0.285 mV/K (note Linearity at the fast, hot, low-supply crossing)
+     - the project's row linearity_low_supply in signoff/khomet_core.toml (conv_linear at
+       fast_hot and vdd 3.0 V), and conv_linear at every corner
+     - 2.27 mV at the crossing, 2.43, 2.42 and 5.15 mV at tt, slow_cold and fast_hot; code 255
+       at 2.501 to 2.507 V at 3.0 V, so 0.49 V of precharge margin; B0 0.150 V at slow_cold
+       (signoff sim conv_linear, commit 58efb48)
+   * - B2
+     - the model's agreement compared only the sizes of the two worst errors, on conv_gamma's
+       codes, so a model with the wrong sign or its worst at another code passed
+     - medium
+     - agreement is the largest difference at one code, on the model's own run of codes 0, 18,
+       45, 91, 128, 157, 200 and 255 (note The error model's agreement)
+     - model at every corner, row model_agreement; tests with a flipped sign and with the worst
+       at another code
+     - 1.98, 1.18 and 2.35 mV at tt, slow_cold and fast_hot, each at code 200 (signoff sim model,
+       commit a4868f1, before case B1)
+   * - B3
+     - the circuit fault meant to move a figure of the model (tgate_pmos_narrow) failed no row of
+       the model bench
+     - medium
+     - the project's row model_linear_inl, the model's linear INL over 256 codes held to the
+       linearity limit, and the fault tgate_pmos_narrow_model against it
+     - that fault at every corner in the sign-off
+     - 1.90, 5.75 and 1.57 mV on the product, 17.15, 63.12 and 2.87 mV under the patch (signoff
+       sim model, commit a4868f1)
+   * - B4
+     - the lag law behind the gamma rows could not be rerun, and its chain was fitted on the
+       same conv_gamma codes that it was compared with
+     - medium
+     - make lag runs the law's one-column benches and both conversion benches at three corners
+       (benches/lag.toml, outside CI), fits the law and prints its misfit in and out of sample
+       and the best staircases (Gamma conversion attempts, The lag law)
+     - make lag, recorded in doc/records/lag_law.txt
+     - S within 0.8 to 1.1 mV in sample, conv_gamma within 1.3 to 3.6 mV out of sample (commit
+       5928cc3). The refit does not bear out the first fit's floor for the drain: one staircase
+       gave 11.8, 15.7 and 13.4 mV on copies, so gamma_conversion is no longer shown out of
+       reach, while gamma_conversion_typical is
+   * - B5
+     - the power row took the logic from the synthesised netlist, with no clock tree, wires or
+       output loads, and did not meter the drain pin
+     - medium
+     - the logic's share comes from OpenSTA on the routed netlist of the stock flow with its
+       parasitics and the level shifters' input loads; the drain pin's energy is metered
+     - power at tt
+     - 12.26 uW per column, of which 6.06 uW is logic and 0.03 uW the drain pin (signoff sim
+       power, commit ea72992)
+   * - B6
+     - CI time: a fault reran conv_gamma at three corners, and thresh took about 100 s a sample
+       for 21 samples
+     - low
+     - tgate_gates_swapped now swaps the gates inside the line switch and fails tgate_ron; thresh
+       runs one line
+     - the whole of .ci/run, timed
+     - CI_TIME
+   * - B7
+     - S and T shared 7.2 fF in the drawn core, so after a code-0 hold at fast_hot T reached
+       3.676 V with vdd at 3.6 V (76 mV forward on TR's drain junction), and the table mode's
+       coarse hold would kick B by up to 175 mV (case K2)
+     - medium
+     - a vss ring of TopMetal1 round CO, open only where T's trunk leaves (note Kick of the hold
+       on T)
+     - hold at fast_hot, and the extracted netlist
+     - S to T 3.3 fF; T 3.529 V after the hold (signoff sim hold at fast_hot, commit 58efb48)
+   * - B8
+     - the shared drain pin, through its 1 kOhm source, let each hold move the other columns'
+       lines (case K3)
+     - medium
+     - the pin is driven through 100 Ohm (note Crosstalk through the drain pin)
+     - the project's row crosstalk: a code-146 line between neighbours at code 0 and at code 142,
+       at tt
+     - 0.16 mV, against 1.46 mV through 1 kOhm (signoff sim crosstalk at tt, commit e03666b and a
+       copy of it)
+   * - B9
+     - the model's records of slow_cold and fast_hot named a dirty tree, the plots named a
+       temporary folder, and several notes said a figure was run by hand
+     - low
+     - records rewritten by make model on a clean tree, the plots name the runs of their data,
+       and the notes name what was run or say that a run is not recorded
+     - make model and make plots
+     - RECORDS_RUN
+
+Review of the table mode
+------------------------
+
+The table mode (gamma by table on a segmented charge-summing conversion) was reviewed before it
+was built, and two trials at tt on the eight-column deck checked parts of it (cases K1 to K4).
+The mode is not built yet, so most of these cases wait for its bench, conv_table, and stand on
+signoff/pending with the mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - measured now
+   * - T1
+     - the clamp opened at the coarse hold, so the fine branch's charge never reached B
+     - high
+     - the coarse branch holds first, the fine branch last, and TBH follows kh_f
+     - conv_table at tt, codes 36, 109, 146 and 219
+     - not built
+   * - T2
+     - a release order that follows the code froze a different droop into B at each coarse
+       boundary
+     - high
+     - sequential branches, coarse over clocks 0 to 95 and fine over 128 to 255
+     - conv_table, the step from gamma code 52 to 53
+     - not built
+   * - T3
+     - a diode shared by the eight clamps makes a line depend on its neighbours' codes
+     - high
+     - none that keeps one diode; each column keeps its TMR and only vb is shared
+     - none needed while TMR stays per column, as it is
+     - no run
+   * - T4
+     - the table mode's budget left out the ff, 85 C, 3.0 V crossing
+     - high
+     - the crossing is mended first (case B1) and conv_table keeps it as a row
+     - conv_table at fast_hot and vdd 3.0 V
+     - the staircase mode's linear INL there is 2.27 mV (case B1); conv_table not built
+   * - T5
+     - conv_table and conv_fine would push CI past 30 minutes
+     - low
+     - conv_fine is a recorded make target, and CI time was won back (case B6)
+     - the whole of .ci/run, timed
+     - see case B6
+   * - T6
+     - a fixed pedestal cannot meet a 0.25 LSB10 start-transient budget
+     - low
+     - ramp_f has a lead-in, the coarse pedestal follows temperature or has a lead-in
+     - conv_fine at three corners
+     - not built
+   * - T7
+     - staircase mode fired kh_f at clock 7
+     - low
+     - in staircase mode kh_f fires with kh
+     - conv_gamma and conv_linear with the fine branch in place
+     - not built
+   * - K1
+     - the coarse branch's INL is its start state (-65 mV of bow with the linear pedestal)
+     - high
+     - a coarse pedestal that follows temperature, or a coarse lead-in
+     - conv_table at every corner
+     - not built
+   * - K2
+     - the coarse hold's kick can lift B above the clamp's level and lose fine charge
+     - high
+     - 32 clocks or more between the last coarse and the first fine hold, and T screened from S
+     - conv_table's kick margin at every corner
+     - the screen is drawn (case B7): S to T 3.3 fF against 7.2 fF; conv_table not built
+   * - K3
+     - the shared drain pin couples holds between columns
+     - medium
+     - the pin's source is 100 Ohm (case B8)
+     - the row crosstalk in the staircase mode; conv_table with two neighbour code sets later
+     - 0.16 mV at tt (case B8)
+   * - K4
+     - the fine full scale depends on S_F's capacitance
+     - medium
+     - the fine step is set from the extracted S_F
+     - conv_fine at three corners
+     - not built

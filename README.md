@@ -34,6 +34,10 @@ way (doc/notes/). doc/records/ holds the model's 256-code records and budgets at
 In both configurations the core (th_inv, cap_array, ref_gen and out_pmos) is simulated as its
 extracted layout, capacitance only, and the level shifters and the line switch as schematics with
 estimated wire loads; signoff labels the rows of signoff/khomet.toml "schematic" all the same.
+The error model's block benches of TM1, the clamp and noise include th_inv or ref_gen alone and
+so simulate those blocks as schematics, while its other benches include the extracted core (Error
+model). The power row's logic share comes from OpenSTA on the routed netlist of the stock flow,
+with its parasitics and the level shifters' input loads.
 Limits are the specification's, except the project's own rows from line_history down. Rows not met
 are on signoff/pending with their reasons. The same table, with the error budget, is in the
 datasheet.
@@ -76,14 +80,19 @@ The figures and statuses below are from the CI run (.ci/run on a clean clone) of
 
 <!-- end of rows table -->
 
-In that run khomet_core ended SIGNOFF PASS, with DRC clean, LVS matched and its two faults
-caught, and khomet ended SIGNOFF OPEN with only the two gamma rows open, its three faults caught
-and the threshold compensation goal at 2.97 mV from the typical mid-code level (limit 30 mV). The
-whole of .ci/run took 28 min 54 s on 8 cores.
+CI_VERDICT_PARAGRAPH
 
-The crossings that the three corners leave out were run once outside CI (Crossings). At
-ff, 85 C and vdd 3.0 V the linear INL is 15.4 mV on the schematic, which is listed on
-signoff/pending.
+The crossings that the three corners leave out were run once outside CI (Crossings). The one
+that used to miss, linearity at ff, 85 C and vdd 3.0 V, is now the project's row
+linearity_low_supply on the extracted core, met with TM2 and TMR at 8/1 and vb at 0.80 V
+(note Linearity at the fast, hot, low-supply crossing).
+
+The gamma rows are out of reach in the locked limits after three recorded attempts, with the
+lag law's analysis. `make lag` refits that law from its own benches, and the refit does not
+bear out the floor that the records cite for gamma_conversion: one staircase with a higher
+pedestal and twice the drain gave 11.8, 15.7 and 13.4 mV on copies of the circuit before the
+low-supply mend, against the limit of 12.5 mV. It has not been tried on the mended chain
+(Gamma conversion attempts, Where the rows stand). gamma_conversion_typical stays out of reach.
 
 ## Set-up
 
@@ -106,7 +115,7 @@ which the tests and the model bench use. `.ci/run` installs the system packages,
 the tools, builds, tests and runs the whole sign-off.
 
 One bench at one corner runs with `make BENCH CORNER=NAME`, for example `make hold
-CORNER=fast_hot`. Benches: conv_gamma, conv_linear, hold, thresh, power, ls_flip, tgate_ron;
+CORNER=fast_hot`. Benches: conv_gamma, conv_linear, crosstalk, hold, thresh, power, ls_flip, tgate_ron;
 `make logic` runs the logic bench and `make gatesim` the logic benches on the synthesised
 netlist. `make flow` takes the controller through the stock OpenROAD flow with the project's
 flow/config.mk and SDC, times the routed layout at the slow and fast corners, and runs the logic
@@ -115,7 +124,9 @@ committed bench stimuli in benches/stimuli/ from khomet/stimuli.py, and `make la
 doc/images/core_layout.png from the GDS.
 `make plots` draws the datasheet's other plots into doc/images/ with scripts/plots.py. The
 transfer and the INL and DNL plots take the error model's records in doc/records/ and the spec
-folder of a whole sign-off (PLOT_RECORDS and PLOT_SPEC). The settling plot reruns one conv_gamma
+folder of a whole sign-off (PLOT_RECORDS and PLOT_SPEC), and print the runs they come from:
+PLOT_SPEC_RUN must name the spec folder's run (for example "CI run of commit 1a2b3c4"), and the
+records name theirs in their first lines. The settling plot reruns one conv_gamma
 run at tt for its line waveforms, which takes about 7 minutes for signoff's run and 4 for the
 rerun, or only the rerun when PLOT_RUN names an existing run folder.
 
@@ -123,6 +134,11 @@ rerun, or only the rerun when PLOT_RUN names an existing run folder.
 by side) and writes its 256-code records and budgets to doc/records/ and the budget table to the
 datasheet, each naming the commit. `make tables TABLE_RUN="..."` writes the rows table of the
 datasheet and of this README from a whole sign-off's spec folders.
+
+`make lag` reruns TM1's lag law outside CI (about 19 minutes, two simulations side by side): its
+one-column benches (benches/lag.toml, which CI never reads) and conv_linear and conv_gamma at the
+three corners, then the fit, which prints the misfit in and out of sample and the best
+staircases (Gamma conversion attempts). Its last output is in doc/records/lag_law.txt.
 
 ## Sign-off
 
