@@ -13,8 +13,8 @@ TM2 (4 um by 2 um) was too weak to bring 10 pF near cutoff in the 28-clock windo
 window still in strong inversion, about 0.2 V above its threshold, where the overdrive left after
 a time t is roughly 2C/(beta t) and still depends on where the line started. A top code starts
 with only about 0.5 V of overdrive at 3.0 V, against 2 V for code 0, so it ends lower.
-We measured this alone with TM2 metering 10 pF from 3.0 V through 3 kOhm and TD for 1.792 us
-at fixed gate levels: line less B fell by 63 mV from B = 0.1 V to B = 1.9 V at tt, with a bow
+A development deck that is not kept showed this alone, with TM2 metering 10 pF from 3.0 V
+through 3 kOhm and TD for 1.792 us at fixed gate levels: line less B fell by 63 mV from B = 0.1 V to B = 1.9 V at tt, with a bow
 of 17 mV in the middle. The earlier finding that raising vs did not help fits, because TM1 was
 never the limit.
 
@@ -27,7 +27,7 @@ Fix
 
 TM2 and TMR are 8 um by 1 um, four times the current factor of 4 by 2 at the same gate area, so
 TM2's gate capacitance on B, alpha and the threshold matching stay where they were. The same
-test bench gave a bow of 2.7 mV and a fall of 12 mV from B = 0.1 V to 1.9 V, lowered line less B
+deck gave a bow of 2.7 mV and a fall of 12 mV from B = 0.1 V to 1.9 V, lowered line less B
 by 0.17 to 0.22 V and raised B's clamp level by 0.08 to 0.13 V. The line should therefore fall
 by about 0.09 V at every corner, and B0 at slow_cold rise by about 0.08 V. That rise pays for a
 lower vb, so vb went from 0.90 V to 0.80 V. Before the run we expected an INL of 2 to 5 mV at
