@@ -40,6 +40,8 @@ PLOT_RECORDS_RUN ?=
 PLOT_NAMES = --spec-run "$(PLOT_SPEC_RUN)" --records-run "$(PLOT_RECORDS_RUN)"
 PLOT_DIR  := $(BUILD_DIR)/plots
 PLOT_RUN  ?= $(PLOT_DIR)/signoff/spec/conv_gamma/tt
+# the settling plot names the run it reran; by default the signoff sim below, at this commit
+PLOT_RUN_NAME ?= signoff sim of commit $(shell git describe --always --dirty)
 PLOT_CORNERS := tt slow_cold fast_hot
 MODEL_RECORDS := $(foreach law,gamma linear,$(foreach corner,$(PLOT_CORNERS),$(PLOT_RECORDS)/model_$(law)_$(corner).csv))
 SIGNOFF_POINTS := $(foreach bench,conv_gamma conv_linear,$(foreach corner,$(PLOT_CORNERS),$(PLOT_SPEC)/$(bench)/$(corner)/post.log))
@@ -113,7 +115,7 @@ doc/images/inl_dnl.png: scripts/plots.py $(MODEL_RECORDS) $(SIGNOFF_POINTS) | $(
 	$(VENV)/bin/python scripts/plots.py inl-dnl $(PLOT_RECORDS) $(PLOT_SPEC) $@ $(PLOT_NAMES)
 
 doc/images/settling.png: scripts/plots.py $(PLOT_DIR)/lines/lines.raw | $(VENV)/bin/python
-	$(VENV)/bin/python scripts/plots.py settling $(PLOT_RUN) $(PLOT_DIR)/lines/lines.raw $@
+	$(VENV)/bin/python scripts/plots.py settling $(PLOT_RUN) $(PLOT_DIR)/lines/lines.raw $@ --run-name "$(PLOT_RUN_NAME)"
 
 # the line waveforms come from a rerun of the run's deck, since signoff keeps no waveforms
 $(PLOT_DIR)/lines/lines.raw: $(PLOT_RUN)/post.log | $(VENV)/bin/python

@@ -82,7 +82,8 @@ estimated wire loads, at commit 07d4e3b.
      - logic bench; hold, line drift across the kb edge; planted fault kb_early against the logic
        bench
      - 0 failures; line drift 0.023 mV over 18 us at fast_hot, 0.027 mV at commit 6d8ebf2; the
-       fault is caught (36 failures when it was first run by hand)
+       fault is caught in the sign-off's faults group (CI run of commit 9fe85a7); the count of
+       36 failures from its first trial has no recorded run
    * - 8
      - level shifters power up in any state, and a weak pull-down may not flip at vddl 1.08 V
        against vdd 3.6 V
@@ -329,7 +330,8 @@ and worked its cases against the runs. Its cases are B1 to B9.
      - tgate_gates_swapped now swaps the gates inside the line switch and fails tgate_ron; thresh
        runs one line
      - the whole of .ci/run, timed
-     - CI_TIME
+     - 18 min 20 s for the whole of .ci/run on 8 cores (CI run of commit 9fe85a7); thresh takes
+       66 s a sample at tt (signoff sim thresh at tt, commit e03666b)
    * - B7
      - S and T shared 7.2 fF in the drawn core, so after a code-0 hold at fast_hot T reached
        3.676 V with vdd at 3.6 V (76 mV forward on TR's drain junction), and the table mode's
@@ -355,7 +357,8 @@ and worked its cases against the runs. Its cases are B1 to B9.
      - records rewritten by make model on a clean tree, the plots name the runs of their data,
        and the notes name what was run or say that a run is not recorded
      - make model and make plots
-     - RECORDS_RUN
+     - records and budget from make model at 293fede; transfer and INL plots name make model at
+       293fede and the CI run of commit 9fe85a7, the settling plot a rerun of that CI run's deck
 
 Review of the table mode
 ------------------------

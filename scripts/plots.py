@@ -336,13 +336,16 @@ def plot_settling(time, lines, codes, window, png, sources=""):
     save(figure, png, sources)
 
 
-def settling(run, raw, png, bench="conv_gamma"):
+def settling(run, raw, png, run_name, bench="conv_gamma"):
+    if not run_name.strip():
+        raise PlotError('name the run that was rerun, as --run-name "CI run of commit 1a2b3c4" '
+                        '(PLOT_RUN_NAME for make plots)')
     codes = list(stimuli.STIMULI[bench].codes[-1])
     expected = measure.read_values(Path(run) / "post.log", [f"code_{code}_line_v" for code in codes])
     window = drive_window(bench)
     time, lines = read_lines(raw, len(codes))
     check_levels(time, lines, window, expected, str(raw))
-    plot_settling(time, lines, codes, window, png, f"a rerun of {Path(run) / 'run.sp'}")
+    plot_settling(time, lines, codes, window, png, f"a rerun of the conv_gamma deck of the {run_name.strip()} at tt")
 
 
 def main(argv=None):
@@ -365,6 +368,7 @@ def main(argv=None):
     settle.add_argument("run", help="the run folder that was rerun, for its post.log")
     settle.add_argument("raw")
     settle.add_argument("png")
+    settle.add_argument("--run-name", default="", help='the run that was rerun, as "CI run of commit 1a2b3c4"')
     args = parser.parse_args(argv)
 
     try:
@@ -379,7 +383,7 @@ def main(argv=None):
         elif args.command == "lines":
             rerun(args.run, args.raw, args.ngspice)
         else:
-            settling(args.run, args.raw, args.png)
+            settling(args.run, args.raw, args.png, args.run_name)
     except (OSError, measure.MeasureError, PlotError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -251,3 +251,9 @@ def test_settling_writes_a_png(tmp_path):
     time, lines = settled_lines(window, [1.0 + 0.00625 * code for code in codes])
     plots.plot_settling(time, lines, codes, window, tmp_path / "settling.png")
     assert is_png(tmp_path / "settling.png")
+
+
+def test_settling_without_a_run_name_fails(tmp_path, capsys):
+    assert plots.main(["settling", str(tmp_path), str(tmp_path / "lines.raw"), str(tmp_path / "settling.png")]) == 1
+    assert "--run-name" in capsys.readouterr().err
+    assert not (tmp_path / "settling.png").exists()
