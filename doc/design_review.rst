@@ -313,7 +313,9 @@ and worked its cases against the runs. Its cases are B1 to B9.
      - S within 0.8 to 1.1 mV in sample, conv_gamma within 1.3 to 3.6 mV out of sample (commit
        5928cc3). The refit does not bear out the first fit's floor for the drain: one staircase
        gave 11.8, 15.7 and 13.4 mV on copies, so gamma_conversion is no longer shown out of
-       reach, while gamma_conversion_typical is
+       reach, while gamma_conversion_typical is. Rerun on the mended chain (commit 6e5b949),
+       conv_gamma within 1.0 to 3.4 mV out of sample, and each corner's best staircase at 8.4 to
+       10.2 mV by the law
    * - B5
      - the power row took the logic from the synthesised netlist, with no clock tree, wires or
        output loads, and did not meter the drain pin

@@ -113,8 +113,9 @@ adds the four benches. It is not in signoff/, so CI's ``signoff run`` never read
 
 The first three staircases are those of the first cut with R0 = 0.80 V, the pedestals following
 absolute temperature from their 27 C values. ``make lag`` ran at commit 5928cc3 in about
-19 minutes, two simulations side by side, and its printout is kept in doc/records/lag_law.txt.
-The tables below are taken from it.
+19 minutes, two simulations side by side, and the tables below are taken from its printout.
+doc/records/lag_law.txt holds the printout of the rerun on the mended chain (The law on the
+mended chain, below).
 
 .. list-table:: Fitted law
    :header-rows: 1
@@ -385,3 +386,44 @@ pedestal, drain and span follow temperature might meet it at the three corners, 
 staircase has been built or run, and at the crossing the one design tried gave 27.7 mV. The
 sign-off keeps attempt 3's staircase. The charge-summing branch, which meters one large step a
 bit where the lag is constant, avoids the slope lag altogether.
+
+The law on the mended chain
+---------------------------
+
+The low-supply mend (TM2 and TMR at 8/1, vb at 0.80 V, note Linearity at the fast, hot,
+low-supply crossing) changed the chain from the held charge to the line, and attempt 3's gamma
+staircase then gave 35.7, 29.6 and 43.7 mV at tt, slow_cold and fast_hot (CI run of commit
+9fe85a7). ``make lag`` was run again on that circuit; its printout names commit 6e5b949, whose
+circuits and benches are those of the CI run, and it is kept in doc/records/lag_law.txt. TM1's
+law came out as before (VT, n, b and i_s within 1 % at each corner), and the chain's bow,
+fitted on conv_linear, fell from 34 to 47 mV to 7 to 11 mV, because the top codes are no longer
+compressed.
+
+.. list-table:: Rerun of make lag on the mended chain
+   :header-rows: 1
+
+   * - corner
+     - out of sample: conv_gamma's line errors
+     - conv_gamma's worst, law and bench
+     - best pedestal and drain for the corner
+     - one design for every corner (160 mV, 2.2 V, 0.68 V)
+   * - tt
+     - 2.1 mV
+     - -35.7 and -35.7 mV (code 146)
+     - 10.2 mV (180 mV, 2.7 V, 0.60 V)
+     - 12.9 mV
+   * - slow_cold
+     - 3.4 mV
+     - -28.7 mV (code 182) and -29.6 mV (code 146)
+     - 8.4 mV (180 mV, 2.6 V, 0.66 V)
+     - 18.1 mV
+   * - fast_hot
+     - 1.0 mV
+     - -44.6 and -43.7 mV (code 146)
+     - 9.6 mV (160 mV, 2.3 V, 0.66 V)
+     - 16.0 mV
+
+The conclusions stand on the mended chain. The typical row stays out of reach, since the law's
+best at tt alone is 10.2 mV against 6.25 mV. The row at every corner is not shown out of reach:
+each corner's own staircase is below 12.5 mV by the law, and one staircase for all three is at
+12.9 to 18.1 mV. None of these staircases has been run on the mended chain yet.

@@ -97,8 +97,10 @@ The gamma rows are out of reach in the locked limits after three recorded attemp
 lag law's analysis. `make lag` refits that law from its own benches, and the refit does not
 bear out the floor that the records cite for gamma_conversion: one staircase with a higher
 pedestal and twice the drain gave 11.8, 15.7 and 13.4 mV on copies of the circuit before the
-low-supply mend, against the limit of 12.5 mV. It has not been tried on the mended chain
-(Gamma conversion attempts, Where the rows stand). gamma_conversion_typical stays out of reach.
+low-supply mend, against the limit of 12.5 mV, and on the mended chain the law puts each
+corner's own staircase between 8.4 and 10.2 mV. None of them has been run on the mended chain
+(Gamma conversion attempts, The law on the mended chain). gamma_conversion_typical stays out of
+reach.
 
 ## Set-up
 
