@@ -64,14 +64,10 @@ def bench_codes(bench):
     return sorted(set(stimuli.STIMULI[bench].codes[-1]))
 
 
-def at_temperature(value, celsius):
-    return value * (1 + stimuli.ABSOLUTE_TC * (celsius - 27.0))
-
-
 def gamma_design(pedestal, drain, span, celsius):
     """The gamma staircase with its span, and the pedestal and drain amplitude given at 27 C."""
-    return (stimuli.Staircase(gamma=stimuli.GAMMA.gamma, span=span, pedestal=pedestal, drain=drain),
-            at_temperature(pedestal, celsius), at_temperature(drain, celsius) / DRAIN_UNITS)
+    stair = stimuli.Staircase(gamma=stimuli.GAMMA.gamma, span=span, pedestal=pedestal, drain=drain)
+    return stair, stair.pedestal_at(celsius), stair.drain_at(celsius) / DRAIN_UNITS
 
 
 class Corner:
