@@ -128,13 +128,18 @@ def read_conversions(records, spec, laws):
     return models, points
 
 
+def required_run(name, what, option, variable):
+    """A run's name that the caller must give, stripped."""
+    if not name.strip():
+        raise PlotError(f'name {what}, as {option} "CI run of commit 1a2b3c4" ({variable} for make plots)')
+    return name.strip()
+
+
 def run_names(records, laws, records_given, spec_given):
     """The caption that names the runs behind a plot, and never a folder."""
-    if not spec_given.strip():
-        raise PlotError('name the run of the spec folder, as --spec-run "CI run of commit 1a2b3c4" '
-                        '(PLOT_SPEC_RUN for make plots)')
+    spec = required_run(spec_given, "the run of the spec folder", "--spec-run", "PLOT_SPEC_RUN")
     model = records_given.strip() or records_run(records, laws)
-    return f"model: {model}; transistors: {spec_given.strip()}"
+    return f"model: {model}; transistors: {spec}"
 
 
 # figures
@@ -337,15 +342,13 @@ def plot_settling(time, lines, codes, window, png, sources=""):
 
 
 def settling(run, raw, png, run_name, bench="conv_gamma"):
-    if not run_name.strip():
-        raise PlotError('name the run that was rerun, as --run-name "CI run of commit 1a2b3c4" '
-                        '(PLOT_RUN_NAME for make plots)')
+    run_name = required_run(run_name, "the run that was rerun", "--run-name", "PLOT_RUN_NAME")
     codes = list(stimuli.STIMULI[bench].codes[-1])
     expected = measure.read_values(Path(run) / "post.log", [f"code_{code}_line_v" for code in codes])
     window = drive_window(bench)
     time, lines = read_lines(raw, len(codes))
     check_levels(time, lines, window, expected, str(raw))
-    plot_settling(time, lines, codes, window, png, f"a rerun of the conv_gamma deck of the {run_name.strip()} at tt")
+    plot_settling(time, lines, codes, window, png, f"a rerun of the conv_gamma deck of the {run_name} at tt")
 
 
 def main(argv=None):
