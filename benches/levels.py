@@ -25,6 +25,7 @@ def conversion(stimulus, levels):
     points = sorted(first.items())
     if points[0][0] != 0 or points[-1][0] != 255:
         raise measure.MeasureError("the endpoints must be codes 0 and 255")
+    # only the span follows temperature, and endpoint correction takes out any span, so the levels at 27 C serve
     errors = measure.endpoint_errors([stimulus.stair.step(code) for code, _ in points], [level for _, level in points])
     return points, errors
 

@@ -68,7 +68,7 @@ def simulate(name, folder, header, netlist, extra=""):
 def block_benches(folder, header, netlist, celsius):
     """Every parameter of the model at this corner."""
     (folder / "spill_stimulus.inc").write_text(blocks.spill_include(celsius))
-    levels = blocks.chain_levels(stimuli.GAMMA)
+    levels = blocks.chain_levels(stimuli.GAMMA, celsius)
     (folder / "chain_stimulus.inc").write_text(blocks.chain_include(levels, stimuli.GAMMA.step(0)))
 
     simulate("caps", folder, header, netlist)

@@ -13,8 +13,8 @@ rvb vb_src vb 200
 cvb vb 0 100p
 
 * staircase, clock and reset through their source impedance
-* 500 Ohm with the stimulus's rpedestal
-rstair stair_src ramp 400
+* 500 Ohm with the stimulus's rspan and rpedestal
+rstair stair_src ramp 300
 rclk clk_src clk 50
 cclk clk 0 5f
 rrst rst_src rst 50

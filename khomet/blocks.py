@@ -61,7 +61,7 @@ def spill_include(celsius):
     text.append(pulse("vkc", "kc_src", 0, "{vdd}", 13.0, ramp + SPILL_STEPS + 1))
     for name, stair in (("gamma", stimuli.GAMMA), ("linear", stimuli.LINEAR)):
         pedestal = stair.pedestal_at(celsius)
-        changes = [(ns(ramp - 1), stair.r0)] + [(ns(ramp + code), stair.step(code)) for code in range(SPILL_STEPS)]
+        changes = [(ns(ramp - 1), stair.r0)] + [(ns(ramp + code), stair.step(code, celsius)) for code in range(SPILL_STEPS)]
         text.append(stimuli.spice_pwl(f"v{name}", f"{name}_src", "0",
                                       stimuli.pwl_points(changes, round(stair.r0 + pedestal, 6), stimuli.STAIR_EDGE_NS)))
         drain = stair.drain_at(celsius)
@@ -71,10 +71,10 @@ def spill_include(celsius):
     return "".join(text)
 
 
-def chain_levels(stair, columns=CHAIN_COLUMNS, above=0.03, below=0.3):
+def chain_levels(stair, celsius, columns=CHAIN_COLUMNS, above=0.03, below=0.3):
     """Gate levels of the chain bench's columns: one well below the first step, so that TM1 stays
     off and T keeps its start, then the first step to just above the last."""
-    steps = np.linspace(stair.step(0), stair.step(timing.RAMP_STEPS - 1) + above, columns - 1)
+    steps = np.linspace(stair.step(0), stair.step(timing.RAMP_STEPS - 1, celsius) + above, columns - 1)
     return np.concatenate([[stair.step(0) - below], steps])
 
 

@@ -271,9 +271,9 @@ class Record:
 STAIRCASES = {"gamma": stimuli.GAMMA, "linear": stimuli.LINEAR}
 
 
-def straight(law, stair):
+def straight(law, stair, celsius):
     """TM1 with its pinch-off a straight line over the staircase, to show the body effect alone."""
-    ends = np.array([stair.r0, stair.step(CODES[-1])])
+    ends = np.array([stair.r0, stair.step(CODES[-1], celsius)])
     slope = np.diff(law.pinch_off(ends))[0] / np.diff(ends)[0]
     return dataclasses.replace(law, sources=law.pinch_off(ends[0]) + slope * (law.gates - ends[0]))
 
@@ -287,7 +287,7 @@ def metered_drop(corner, name, law):
     start = law.pinch_off(stair.r0) - law.ut * q
     c_s, c_drain, c_t = corner.caps[:3]
     drain = stair.drain_at(corner.celsius)
-    levels = np.array([stair.step(code) for code in CODES])
+    levels = np.array([stair.step(code, corner.celsius) for code in CODES])
     held, drives = held_source(law, levels, stair.r0, q, start, drain * c_drain / c_s, c_s / c_t)
     return t_drop(held, start, drain, corner.caps), drives, held
 
@@ -295,7 +295,7 @@ def metered_drop(corner, name, law):
 def convert(corner, name):
     """Line level of every code of a staircase, with the error of each term."""
     stair = STAIRCASES[name]
-    levels = np.array([stair.step(code) for code in CODES])
+    levels = np.array([stair.step(code, corner.celsius) for code in CODES])
     drop, drives, held = metered_drop(corner, name, corner.law)
     c_s, c_t, c_co = corner.caps[0], corner.caps[2], corner.caps[3]
     c_b = corner.caps[4]
@@ -311,7 +311,7 @@ def convert(corner, name):
     # each term's share of the error; the chain's parts less their straight-line gain from T's fall
     gains = {part: chain_gain(corner, values) for part, values in chain_values(corner.chain).items()}
     gain, drop_errors = sum(gains.values()), endpoint_errors(levels, drop)
-    unbent = metered_drop(corner, name, straight(corner.law, stair))[0]
+    unbent = metered_drop(corner, name, straight(corner.law, stair, corner.celsius))[0]
     flat = metered_drop(corner, name, dataclasses.replace(corner.law, dibl=0.0))[0]
     terms = {"lag": gain * drop_errors,
              "body": gain * (drop_errors - endpoint_errors(levels, unbent)),

@@ -9,6 +9,7 @@ from . import timing
 
 STAIR_EDGE_NS = 2.0
 PEDESTAL_OHM = 100.0
+SPAN_OHM = 100.0
 DRAIN_OHM = 100.0
 DRAIN_RETURN_CLOCK = 292
 ABSOLUTE_TC = 1 / (27 + 273.15)
@@ -24,43 +25,61 @@ QUIET = (VICTIM_CODE,) + (0,) * 7
 BUSY = (VICTIM_CODE,) + (VICTIM_CODE - 4,) * 7
 
 
+def following(value, coefficients, celsius):
+    """A value given at 27 C that follows temperature like a resistor with tc1 and tc2."""
+    tc1, tc2 = coefficients
+    rise = celsius - 27.0
+    return value * (1 + tc1 * rise + tc2 * rise**2)
+
+
 @dataclasses.dataclass(frozen=True)
 class Staircase:
     """A staircase of one law and its drain ramp.
 
-    The pedestal and the drain's fall are their values at 27 C. The pedestal rises by pedestal_tc
-    of itself per kelvin over that, and the drain follows absolute temperature.
+    The pedestal, the span and the drain's fall are their values at 27 C. Each follows temperature
+    through its own resistor, whose tc1 and tc2 are the pairs below.
     """
 
     r0: float = 0.80
     pedestal: float = 0.06
-    pedestal_tc: float = ABSOLUTE_TC
+    pedestal_tc: tuple = (ABSOLUTE_TC, 0.0)
     first_step: float = 0.03
     span: float = 0.78
+    span_tc: tuple = (0.0, 0.0)
     gamma: float = 2.2
     drain: float = 0.0
+    drain_tc: tuple = (ABSOLUTE_TC, 0.0)
 
-    def step(self, code):
-        return self.r0 + self.first_step + self.span * (code / (timing.RAMP_STEPS - 1)) ** self.gamma
+    def rise(self, code):
+        """The ramp above the first step, as a share of the span."""
+        return (code / (timing.RAMP_STEPS - 1)) ** self.gamma
 
-    def level(self, clock):
-        """The staircase less its pedestal."""
-        if clock < timing.RAMP_STEPS:
-            return self.step(clock)
-        return self.r0
+    def step(self, code, celsius=27.0):
+        return self.r0 + self.first_step + self.span_at(celsius) * self.rise(code)
+
+    def base(self, clock):
+        """R0 and the first step over the ramp, R0 in the blanking."""
+        return self.r0 + self.first_step if clock < timing.RAMP_STEPS else self.r0
+
+    def ramp(self, clock):
+        """The span's share of the staircase at 27 C."""
+        return self.span * self.rise(clock) if clock < timing.RAMP_STEPS else 0.0
 
     def pedestal_on(self, clock):
         return 1 if timing.RAMP_STEPS <= clock < timing.LINE_CLOCKS - 1 else 0
 
     def pedestal_at(self, celsius):
-        return self.pedestal * (1 + self.pedestal_tc * (celsius - 27.0))
+        return following(self.pedestal, self.pedestal_tc, celsius)
+
+    def span_at(self, celsius):
+        return following(self.span, self.span_tc, celsius)
 
     def drain_at(self, celsius):
-        return self.drain * (1 + ABSOLUTE_TC * (celsius - 27.0))
+        return following(self.drain, self.drain_tc, celsius)
 
 
 GAMMA = Staircase(gamma=2.2, pedestal=0.137, span=0.76, drain=1.1)
-LINEAR = Staircase(gamma=1.0, pedestal=0.046, pedestal_tc=6.2e-3, span=0.74)
+LINEAR = Staircase(gamma=1.0, pedestal=0.046, pedestal_tc=(6.2e-3, 0.0), span=0.74)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -137,6 +156,11 @@ def code_vectors(codes_by_line, timeline, bits=8):
     return "\n".join(rows) + "\n"
 
 
+def resistor_tc(coefficients):
+    tc1, tc2 = coefficients
+    return f"tc1={tc1:.7g} tc2={tc2:.7g}"
+
+
 def include_text(name, stimulus):
     timeline = timing.Timeline(stimulus.pauses)
     marks = {mark: timeline.clock_start(line, clock) + offset for mark, (line, clock, offset) in stimulus.marks.items()}
@@ -146,20 +170,24 @@ def include_text(name, stimulus):
     text += [f".param {mark}={time * 1e-9:.9e}" for mark, time in marks.items()]
     text.append(spice_pwl("vclk", "clk_src", "0", clock_points(stimulus)))
     text.append(f"vrst rst_src 0 PWL(0 0 {timing.RESET_RELEASE_NS}n 0 {timing.RESET_RELEASE_NS + 1}n {{vddl}})")
-    pedestal_amps = stimulus.stair.pedestal / PEDESTAL_OHM
-    text.append(spice_pwl("vstair_base", "stair_base", "0", staircase_points(stimulus, stimulus.stair.level)))
-    text.append(spice_pwl("ipedestal", "stair_base", "stair_raw",
-                          staircase_points(stimulus, lambda clock: stimulus.stair.pedestal_on(clock) * pedestal_amps, 10)))
-    text.append("* pedestal following temperature, from a current into a resistor with tc1 about 27 C;")
-    text.append("* a controlled source here would triple the run time")
-    text.append(f"rpedestal stair_raw stair_base {PEDESTAL_OHM:g} tc1={stimulus.stair.pedestal_tc:.7g}")
+    stair = stimulus.stair
+    text.append(spice_pwl("vstair_base", "stair_base", "0", staircase_points(stimulus, stair.base)))
+
+    # span and pedestal follow temperature, each a current into its own resistor with tc1 and tc2;
+    # a controlled source here would triple the run time
+    span_amps = staircase_points(stimulus, lambda clock: stair.ramp(clock) / SPAN_OHM, 10)
+    text.append(spice_pwl("ispan", "stair_base", "stair_span", span_amps))
+    text.append(f"rspan stair_span stair_base {SPAN_OHM:g} {resistor_tc(stair.span_tc)}")
+    pedestal_amps = staircase_points(stimulus, lambda clock: stair.pedestal_on(clock) * stair.pedestal / PEDESTAL_OHM, 10)
+    text.append(spice_pwl("ipedestal", "stair_span", "stair_raw", pedestal_amps))
+    text.append(f"rpedestal stair_raw stair_span {PEDESTAL_OHM:g} {resistor_tc(stair.pedestal_tc)}")
     text.append("vstair stair_src stair_raw 0")
-    drain_amps = stimulus.stair.drain / DRAIN_OHM
+    drain_amps = stair.drain / DRAIN_OHM
     text.append(spice_pwl("idrain", "0", "drain_src", [(time, f"{amps:.10g}") for time, amps in drain_points(stimulus, drain_amps)]))
-    text.append("* drain ramp proportional to absolute temperature like the pedestal, with its resistor as source impedance;")
+    text.append("* drain ramp following temperature like the pedestal, with its resistor as source impedance;")
     text.append("* every hold kicks the shared pin through its drain unit and so the other columns' S; through 1 kOhm a")
     text.append("* line moved 1.5 mV with its neighbours' codes, through 100 Ohm 0.16 mV")
-    text.append(f"rdrain drain_src 0 {DRAIN_OHM:g} tc1={ABSOLUTE_TC:.7g}")
+    text.append(f"rdrain drain_src 0 {DRAIN_OHM:g} {resistor_tc(stair.drain_tc)}")
     text.append("vdrain drain drain_src 0")
     return "\n".join(text) + "\n"
 

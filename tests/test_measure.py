@@ -123,18 +123,28 @@ def test_read_values_missing_file_fails(tmp_path):
 
 def test_staircase_levels():
     stair = stimuli.Staircase(r0=1.0, pedestal=0.05, first_step=0.03, span=0.8, gamma=2.2)
-    assert stair.level(0) == pytest.approx(1.03)
-    assert stair.level(255) == pytest.approx(1.83)
-    assert stair.level(128) == pytest.approx(1.03 + 0.8 * (128 / 255) ** 2.2)
-    assert stair.level(256) == pytest.approx(1.0)
-    assert stair.level(311) == pytest.approx(1.0)
+    assert stair.step(0) == pytest.approx(1.03)
+    assert stair.step(255) == pytest.approx(1.83)
+    assert stair.step(128) == pytest.approx(1.03 + 0.8 * (128 / 255) ** 2.2)
+    assert [stair.base(clock) + stair.ramp(clock) for clock in (0, 128, 255)] == pytest.approx(
+        [stair.step(code) for code in (0, 128, 255)])
+    assert [stair.base(clock) + stair.ramp(clock) for clock in (256, 311)] == pytest.approx([1.0, 1.0])
     assert [stair.pedestal_on(clock) for clock in (0, 255, 256, 310, 311)] == [0, 0, 1, 1, 0]
+
+
+def test_span_follows_temperature_on_the_ramp_alone():
+    stair = stimuli.Staircase(r0=1.0, first_step=0.03, span=0.8, gamma=2.2, span_tc=(2e-3, 1e-5))
+    assert stair.span_at(27.0) == pytest.approx(0.8)
+    assert stair.span_at(85.0) == pytest.approx(0.8 * (1 + 2e-3 * 58 + 1e-5 * 58**2))
+    assert stair.span_at(-20.0) == pytest.approx(0.8 * (1 - 2e-3 * 47 + 1e-5 * 47**2))
+    assert stair.step(0, 85.0) == pytest.approx(1.03)
+    assert stair.step(255, 85.0) - stair.step(0, 85.0) == pytest.approx(stair.span_at(85.0))
 
 
 def test_pedestal_window_rises_with_the_return_and_falls_before_the_ramp():
     stimulus = stimuli.STIMULI["conv_linear"]
     timeline = timing.Timeline(stimulus.pauses)
-    base = stimuli.staircase_points(stimulus, stimulus.stair.level)
+    base = stimuli.staircase_points(stimulus, stimulus.stair.base)
     window = stimuli.staircase_points(stimulus, stimulus.stair.pedestal_on)
     assert window[0] == (0.0, 1)
     rise = timeline.clock_start(0, 256)
@@ -144,23 +154,37 @@ def test_pedestal_window_rises_with_the_return_and_falls_before_the_ramp():
     assert (rise + stimuli.STAIR_EDGE_NS, stimulus.stair.r0) in base
 
 
-def test_pedestal_source_carries_its_amplitude_and_temperature_coefficient():
-    text = stimuli.include_text("conv_linear", stimuli.STIMULI["conv_linear"])
-    rows = {row.split()[0]: row.split() for row in text.splitlines() if row.startswith(("ipedestal", "rpedestal", "vstair "))}
-    assert rows["ipedestal"][1:3] == ["stair_base", "stair_raw"]
-    assert rows["rpedestal"][1:3] == ["stair_raw", "stair_base"]
-    window = stimuli.staircase_points(stimuli.STIMULI["conv_linear"], lambda clock: stimuli.LINEAR.pedestal_on(clock))
-    assert max(value for _, value in window) == 1
-    amps = float(text.split("ipedestal stair_base stair_raw PWL(")[1].split()[2])
-    assert amps * float(rows["rpedestal"][3]) == pytest.approx(stimuli.LINEAR.pedestal)
-    assert float(rows["rpedestal"][4].split("=")[1]) == pytest.approx(stimuli.LINEAR.pedestal_tc, rel=1e-6)
+def sources(text):
+    return {row.split()[0]: row.split() for row in text.splitlines()
+            if row.startswith(("ispan", "rspan", "ipedestal", "rpedestal", "vstair ", "rdrain"))}
+
+
+def test_staircase_sources_carry_their_amplitudes_and_temperature_coefficients():
+    stair = stimuli.Staircase(gamma=2.2, pedestal=0.15, pedestal_tc=(4e-3, -2e-6), span=0.7, span_tc=(1e-3, 3e-6),
+                              drain=2.0, drain_tc=(2e-3, 5e-6))
+    stimulus = stimuli.Stimulus(stair, stimuli.STIMULI["conv_gamma"].codes, (0, 293), {})
+    text = stimuli.include_text("conv_gamma", stimulus)
+    rows = sources(text)
+    assert rows["ispan"][1:3] == ["stair_base", "stair_span"] and rows["rspan"][1:3] == ["stair_span", "stair_base"]
+    assert rows["ipedestal"][1:3] == ["stair_span", "stair_raw"] and rows["rpedestal"][1:3] == ["stair_raw", "stair_span"]
     assert rows["vstair"][1:] == ["stair_src", "stair_raw", "0"]
+    assert [word for word in rows["rspan"][4:]] == ["tc1=0.001", "tc2=3e-06"]
+    assert [word for word in rows["rpedestal"][4:]] == ["tc1=0.004", "tc2=-2e-06"]
+    assert [word for word in rows["rdrain"][4:]] == ["tc1=0.002", "tc2=5e-06"]
+
+    # the span current's largest value is code 255's, and the pedestal's is its amplitude
+    span = [float(word) for row in text.split("ispan stair_base stair_span PWL(")[1].split("+ )")[0].split("\n")
+            for word in row.split()[2::2]]
+    assert max(span) * float(rows["rspan"][3]) == pytest.approx(stair.span)
+    pedestal = [float(word) for row in text.split("ipedestal stair_span stair_raw PWL(")[1].split("+ )")[0].split("\n")
+                for word in row.split()[2::2]]
+    assert max(pedestal) * float(rows["rpedestal"][3]) == pytest.approx(stair.pedestal)
 
 
 def test_default_pedestal_is_proportional_to_absolute_temperature():
-    tc1 = stimuli.Staircase().pedestal_tc
-    assert 1 + tc1 * (85 - 27) == pytest.approx((85 + 273.15) / (27 + 273.15), rel=1e-9)
-    assert 1 + tc1 * (-20 - 27) == pytest.approx((-20 + 273.15) / (27 + 273.15), rel=1e-9)
+    stair = stimuli.Staircase(pedestal=0.1)
+    assert stair.pedestal_at(85.0) == pytest.approx(0.1 * (85 + 273.15) / (27 + 273.15), rel=1e-9)
+    assert stair.pedestal_at(-20.0) == pytest.approx(0.1 * (-20 + 273.15) / (27 + 273.15), rel=1e-9)
 
 
 def test_timeline_counts_from_the_first_edge_after_reset():
