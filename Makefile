@@ -158,8 +158,9 @@ model: build
 	$(VENV)/bin/python scripts/model_records.py $(MODEL_DIR)/spec/model doc/records
 
 # TM1's lag law of Gamma conversion attempts, outside the sign-off: its one-column benches and the
-# two conversion benches at the three corners, the gamma staircase's column at the headroom
-# crossing, then the fit, which prints the law's misfit and the best gamma figures it allows.
+# two conversion benches at the three corners and at the six pairings of process and temperature
+# that they leave out, the gamma staircase's column at the headroom crossing, then the fit, which
+# prints the law's misfit and the best gamma figures it allows.
 # benches/lag.toml is not in signoff/, so CI never runs these benches. conv_linear also runs at
 # vdd 3.0 V at each corner for its headroom row, which the script reads at fast_hot. signoff sim
 # exits 1 on the gamma rows, so the script checks that every run wrote its readings.
@@ -167,9 +168,19 @@ LAG_DIR := $(BUILD_DIR)/lag
 LAG_BENCHES := lag_linear_60 lag_linear_0 lag_gamma_60 lag_gamma conv_linear conv_gamma
 lag: build
 	rm -rf $(LAG_DIR)
-	$(SIGNOFF) sim benches/lag.toml $(LAG_BENCHES) --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out $(LAG_DIR)/corners || true
+	mkdir -p $(LAG_DIR)
+	$(SIGNOFF) sim benches/lag.toml $(LAG_BENCHES) --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out $(LAG_DIR)/corners \
+	  > $(LAG_DIR)/corners.log 2>&1 & \
+	for pairing in tt:-20,85 slow_cold:27,85 fast_hot:-20,27; do \
+	  $(SIGNOFF) sim benches/lag.toml $(LAG_BENCHES) --corner $${pairing%%:*} --at temp=$${pairing#*:} --samples 0 -j 2 \
+	    --out $(LAG_DIR)/$${pairing%%:*} > $(LAG_DIR)/$${pairing%%:*}.log 2>&1 & \
+	done; \
+	wait
+	mkdir -p $(LAG_DIR)/pairings
+	for corner in tt slow_cold fast_hot; do cp -r $(LAG_DIR)/$$corner/spec/. $(LAG_DIR)/pairings/; done
 	$(SIGNOFF) sim benches/lag.toml lag_gamma --corner fast_hot --at vdd=3.0 --out $(LAG_DIR)/crossing || true
-	$(VENV)/bin/python scripts/lag_law.py $(LAG_DIR)/corners/spec $(LAG_DIR)/crossing/spec > $(LAG_DIR)/law.txt; \
+	$(VENV)/bin/python scripts/lag_law.py $(LAG_DIR)/corners/spec $(LAG_DIR)/crossing/spec $(LAG_DIR)/pairings \
+	  > $(LAG_DIR)/law.txt; \
 	  status=$$?; cat $(LAG_DIR)/law.txt; exit $$status
 
 # the logic benches on the synthesised netlist, zero delay

@@ -12,14 +12,17 @@ import lag_law  # noqa: E402
 from khomet import lag, stimuli  # noqa: E402
 
 TRUTH = {"tt": (0.553, 1.309, 0.016, 0.073), "slow_cold": (0.629, 1.313, 0.017, 0.055),
-         "fast_hot": (0.462, 1.305, 0.015, 0.092)}
+         "fast_hot": (0.462, 1.305, 0.015, 0.092), "tt_cold": (0.608, 1.311, 0.017, 0.061),
+         "tt_hot": (0.485, 1.307, 0.016, 0.086), "slow_room": (0.6, 1.312, 0.017, 0.064),
+         "slow_hot": (0.545, 1.33, 0.017, 0.067), "fast_cold": (0.54, 1.29, 0.016, 0.074),
+         "fast_room": (0.5, 1.3, 0.016, 0.082)}
 GAIN = 3.0
 BOW = 0.04
 HEADROOM = lag.Headroom(start=3.4, ratio=2.9, droop=0.06)
 
 
 def truth(corner):
-    return lag.Law(*TRUTH[corner], lag.thermal_voltage(lag_law.CORNERS[corner]))
+    return lag.Law(*TRUTH[corner], lag.thermal_voltage(lag_law.condition(corner)[1]))
 
 
 def write_run(folder, source, top):
@@ -38,23 +41,24 @@ def write_lines(folder, bench, held):
 
 def write_corner(spec, crossing, corner):
     law = truth(corner)
-    celsius = lag_law.CORNERS[corner]
+    folder, celsius, _ = lag_law.condition(corner)
     for bench, stair in lag_law.FITTED.items():
-        trace = law.trace(lag_law.levels_of(stair), stair.first_step, stair.pedestal_at(celsius))
-        write_run(spec / bench / corner, trace.held, HEADROOM.top(trace))
+        trace = law.trace(lag_law.levels_of(stair, celsius), stair.first_step, stair.pedestal_at(celsius))
+        write_run(spec / bench / folder, trace.held, HEADROOM.top(trace))
 
-    stair, pedestal, drain = lag_law.gamma_design(stimuli.GAMMA.pedestal, stimuli.GAMMA.drain, stimuli.GAMMA.span,
-                                                  celsius)
-    trace = law.trace(lag_law.levels_of(stair), stair.first_step, pedestal, drain)
+    stair = stimuli.GAMMA
+    drain = stair.drain_at(celsius) / lag_law.DRAIN_UNITS
+    trace = law.trace(lag_law.levels_of(stair, celsius), stair.first_step, stair.pedestal_at(celsius), drain)
     source = law.sources(trace.held, drain)
-    write_run(spec / "lag_gamma" / corner, source, HEADROOM.top(trace))
-    lowered = HEADROOM.lowered(lag_law.CORNER_VDD - lag_law.CROSSING_VDD)
+    write_run(spec / "lag_gamma" / folder, source, HEADROOM.top(trace))
+    lowered = HEADROOM.lowered(lag_law.SUPPLIES["fast_hot"] - lag_law.LOW_VDD)
     if corner == lag_law.CROSSING_CORNER:
         write_run(crossing / "lag_gamma" / lag_law.CROSSING_FOLDER, source, lowered.top(trace))
-    write_lines(spec / "conv_gamma" / corner, "conv_gamma", trace.held)
+    write_lines(spec / "conv_gamma" / folder, "conv_gamma", trace.held)
 
-    linear = law.trace(lag_law.levels_of(stimuli.LINEAR), stimuli.LINEAR.first_step, stimuli.LINEAR.pedestal_at(celsius))
-    write_lines(spec / "conv_linear" / corner, "conv_linear", linear.held)
+    linear = law.trace(lag_law.levels_of(stimuli.LINEAR, celsius), stimuli.LINEAR.first_step,
+                       stimuli.LINEAR.pedestal_at(celsius))
+    write_lines(spec / "conv_linear" / folder, "conv_linear", linear.held)
     if corner == lag_law.CROSSING_CORNER:
         least = np.min(lowered.top(linear) - linear.held)
         folder = spec / "conv_linear" / lag_law.CROSSING_FOLDER
@@ -65,10 +69,12 @@ def write_corner(spec, crossing, corner):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     root = tmp_path_factory.mktemp("lag")
-    spec, crossing = root / "spec", root / "crossing"
+    spec, crossing, pairings = root / "spec", root / "crossing", root / "pairings"
     for corner in lag_law.CORNERS:
         write_corner(spec, crossing, corner)
-    return spec, crossing
+    for name in lag_law.PAIRINGS:
+        write_corner(pairings, crossing, name)
+    return spec, crossing, pairings
 
 
 @pytest.fixture
@@ -77,6 +83,7 @@ def coarse(monkeypatch):
     monkeypatch.setattr(lag_law, "DRAINS", np.arange(0.0, 2.1, 0.5))
     monkeypatch.setattr(lag_law, "SPANS", np.array([0.72, 0.8]))
     monkeypatch.setattr(lag_law, "FINE_STEPS", 1)
+    monkeypatch.setattr(lag_law, "REFINEMENTS", 1)
 
 
 def test_known_law_is_recovered(runs):
@@ -90,10 +97,19 @@ def test_known_law_is_recovered(runs):
     assert corner.headroom_misfit < 1e-4
 
 
+def test_known_law_is_recovered_at_the_ends_of_tt(runs):
+    assert lag_law.condition("tt_hot") == ("tt_temp_85.0", 85.0, 3.3)
+    corner = lag_law.Corner(runs[2], "tt_cold")
+    assert (corner.folder, corner.celsius) == ("tt_temp_-20.0", -20.0)
+    assert corner.law.threshold == pytest.approx(TRUTH["tt_cold"][0], abs=1e-4)
+    assert corner.law.ut == pytest.approx(lag.thermal_voltage(-20.0))
+    assert lag_law.Corner(runs[2], "tt_hot").law.specific == pytest.approx(TRUTH["tt_hot"][3], rel=1e-3)
+
+
 def test_held_out_runs_agree_with_a_true_law(runs):
-    spec, crossing = runs
+    spec, crossing, _ = runs
     corner = lag_law.Corner(spec, "fast_hot")
-    out = lag_law.held_out(corner, spec, crossing)
+    out = lag_law.held_out(corner, crossing)
     assert out["s_misfit"] < 1e-4
     assert out["line_misfit"] < 1e-4
     assert out["worst"][1] == out["worst_measured"][1]
@@ -105,34 +121,75 @@ def test_held_out_runs_agree_with_a_true_law(runs):
 
 
 def test_search_holds_the_headroom(runs, coarse):
-    spec, _ = runs
+    spec = runs[0]
     corner = lag_law.Corner(spec, "tt")
     hot = lag_law.Corner(spec, "fast_hot")
     alone = lag_law.search([corner], hot, [0.0])
     drained = lag_law.search([corner], hot, lag_law.DRAINS)
-    assert alone["drain"] == 0.0
+    assert alone["stair"].drain == 0.0
     assert drained["headroom"] >= lag_law.LEAST_HEADROOM
-    assert drained["corners"]["tt"]["swing"] >= lag_law.LEAST_SWING
+    assert lag_law.LEAST_SWING <= drained["corners"]["tt"]["swing"] <= lag_law.LARGEST_SWING
+    assert drained["corners"]["tt"]["headroom"] >= lag_law.LEAST_HEADROOM
     assert abs(drained["corners"]["tt"]["worst"][0]) <= abs(alone["corners"]["tt"]["worst"][0])
     both = lag_law.search([corner, hot], hot, [0.0])
     assert max(abs(both["corners"][name]["worst"][0]) for name in ("tt", "fast_hot")) >= abs(alone["corners"]["tt"]["worst"][0])
 
 
+def test_through_gives_the_three_values_back():
+    tc1, tc2 = lag_law.through({-20.0: 0.15, 27.0: 0.18, 85.0: 0.19})
+    stair = stimuli.Staircase(pedestal=0.18, pedestal_tc=(tc1, tc2))
+    assert [stair.pedestal_at(celsius) for celsius in (-20.0, 27.0, 85.0)] == pytest.approx([0.15, 0.18, 0.19])
+    assert tc1 > 0 and tc2 < 0
+    with pytest.raises(lag_law.LawError):
+        lag_law.through({-20.0: 0.1, 27.0: 0.0, 85.0: 0.1})
+
+
+def test_following_design_meets_each_temperature_design(runs, coarse):
+    spec, crossing, pairings = runs
+    conditions = [lag_law.Corner(spec, name) for name in lag_law.CORNERS]
+    conditions += [lag_law.Corner(pairings, name) for name in lag_law.PAIRINGS]
+    hot = conditions[2]
+    found, following = lag_law.following_search(conditions, hot)
+    assert sorted(found) == [-20.0, 27.0, 85.0]
+    assert found[85.0]["headroom"] >= lag_law.LEAST_HEADROOM and found[-20.0]["headroom"] is None
+    stair = following["stair"]
+    for celsius, result in found.items():
+        assert stair.span_at(celsius) == pytest.approx(result["stair"].span)
+        assert stair.drain_at(celsius) == pytest.approx(result["stair"].drain)
+        for name, figures in result["corners"].items():
+            assert following["corners"][name]["worst"][0] == pytest.approx(figures["worst"][0], abs=1e-6)
+            assert following["corners"][name]["swing"] >= lag_law.LEAST_SWING + lag_law.SWING_MARGIN
+            assert following["corners"][name]["headroom"] >= lag_law.LEAST_HEADROOM
+    assert following["headroom"] == pytest.approx(found[85.0]["headroom"], abs=1e-9)
+    for result in found.values():
+        for value, step in zip((result["stair"].pedestal, result["stair"].drain, result["stair"].span), lag_law.ROUNDING):
+            assert value / step == pytest.approx(round(value / step), abs=1e-6)
+
+
+def test_search_refuses_every_design_above_the_largest_swing(runs, coarse, monkeypatch):
+    corner = lag_law.Corner(runs[0], "tt")
+    monkeypatch.setattr(lag_law, "LARGEST_SWING", 1.0)
+    with pytest.raises(lag.LagError):
+        lag_law.search([corner], None, lag_law.DRAINS)
+
+
 def test_report_names_in_and_out_of_sample(runs, coarse):
     text = lag_law.report(*runs)
-    assert text.count("in sample:") == 3
-    assert text.count("out of sample:") == 3
-    assert text.count("best pedestal alone") == 4 and text.count("best pedestal and drain") == 4
-    assert "one design for every corner" in text
+    assert text.count("in sample:") == 9
+    assert text.count("out of sample:") == 9
+    assert text.count("best pedestal alone") == 10 and text.count("best pedestal and drain") == 10
+    assert "one design for every corner and pairing" in text
+    assert text.count("  at ") == 3 and "the staircase: pedestal" in text
 
 
 def test_missing_run_fails(runs, tmp_path, coarse):
-    spec, crossing = runs
-    assert lag_law.main([str(spec), str(tmp_path / "nothing")]) == 1
+    spec, crossing, pairings = runs
+    assert lag_law.main([str(spec), str(tmp_path / "nothing"), str(pairings)]) == 1
+    assert lag_law.main([str(spec), str(crossing), str(tmp_path / "nothing")]) == 1
 
 
 def test_garbled_reading_fails(runs, tmp_path):
-    spec, _ = runs
+    spec = runs[0]
     folder = tmp_path / "spec"
     for corner in lag_law.CORNERS:
         for bench in lag_law.FITTED:
