@@ -39,7 +39,7 @@ def case_name(case):
 def folder_name(case):
     """signoff sim's folder of a case's run under spec/BENCH."""
     corner, at = case
-    return corner if at is None else f"{corner}_{at[0]}_{at[1]}"
+    return corner if at is None else f"{corner}_{at[0]}_{float(at[1])}"
 
 
 def command(case, out):

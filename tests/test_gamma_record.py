@@ -53,6 +53,7 @@ def test_cases_and_their_run_folders():
     assert gamma_record.parse_case("tt:temp=-20") == ("tt", ("temp", "-20"))
     case = gamma_record.parse_case("fast_hot:vdd=3.0")
     assert gamma_record.folder_name(case) == "fast_hot_vdd_3.0"
+    assert gamma_record.folder_name(("tt", ("temp", "-20"))) == "tt_temp_-20.0"
     assert gamma_record.command(case, "out")[-2:] == ["--at", "vdd=3.0"]
     assert "--at" not in gamma_record.command(("tt", None), "out")
     for text in ("tt:vdd", "tt:rst=1", "tt;vdd=3.0", ""):
