@@ -78,7 +78,10 @@ class Staircase:
         return following(self.drain, self.drain_tc, celsius)
 
 
-GAMMA = Staircase(gamma=2.2, pedestal=0.137, span=0.76, drain=1.1)
+# attempt 4: the lag law's best design at -20, 27 and 85 C over the three processes at each,
+# with tc1 and tc2 through the three (make lag, Gamma conversion attempts)
+GAMMA = Staircase(gamma=2.2, pedestal=0.1675, pedestal_tc=(2.89868e-3, 1.13467e-6), span=0.6464,
+                  span_tc=(-7.03657e-4, 7.57922e-6), drain=2.462, drain_tc=(2.21505e-3, -6.19414e-6))
 LINEAR = Staircase(gamma=1.0, pedestal=0.046, pedestal_tc=(6.2e-3, 0.0), span=0.74)
 
 
