@@ -300,6 +300,19 @@ def following_search(conditions, crossing):
     return found, evaluate(conditions, crossing, following_design(found))
 
 
+def corner_fits(conditions, crossing):
+    """What a staircase fitted to the corners hides: at each temperature the design that following_search would
+    choose for the corner there alone, judged at every process of that temperature."""
+    fits = {}
+    for corner in conditions:
+        if corner.name in CORNERS:
+            group = [other for other in conditions if other.celsius == corner.celsius]
+            hot = crossing if corner.celsius == crossing.celsius else None
+            alone = search([corner], hot, DRAINS, fixed_design, LEAST_SWING + SWING_MARGIN, every_code=True, polish=True)
+            fits[corner.celsius] = (group, evaluate(group, hot, alone["stair"]))
+    return dict(sorted(fits.items()))
+
+
 def revision():
     described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
     if described.returncode != 0:
@@ -398,6 +411,9 @@ def report(spec, crossing, pairings):
         group = [corner for corner in every if corner.celsius == celsius]
         lines.append(f"  at {celsius:g} C: " + design(result, group, celsius))
     lines.append("  the staircase: " + design(following, every))
+    lines.append("  each temperature's design fitted to its corner alone, at every process there:")
+    for celsius, (group, result) in corner_fits(every, hot).items():
+        lines.append(f"  at {celsius:g} C: " + design(result, group, celsius))
     return "\n".join(lines)
 
 

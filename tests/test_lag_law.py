@@ -179,7 +179,19 @@ def test_report_names_in_and_out_of_sample(runs, coarse):
     assert text.count("out of sample:") == 9
     assert text.count("best pedestal alone") == 10 and text.count("best pedestal and drain") == 10
     assert "one design for every corner and pairing" in text
-    assert text.count("  at ") == 3 and "the staircase: pedestal" in text
+    assert text.count("  at ") == 6 and "the staircase: pedestal" in text
+    assert "fitted to its corner alone" in text
+
+
+def test_corner_fits_judge_every_process_of_their_temperature(runs, coarse):
+    spec, _, pairings = runs
+    conditions = [lag_law.Corner(spec, name) for name in lag_law.CORNERS]
+    conditions += [lag_law.Corner(pairings, name) for name in lag_law.PAIRINGS]
+    fits = lag_law.corner_fits(conditions, conditions[2])
+    assert list(fits) == [-20.0, 27.0, 85.0]
+    group, result = fits[85.0]
+    assert sorted(result["corners"]) == ["fast_hot", "slow_hot", "tt_hot"] == sorted(corner.name for corner in group)
+    assert result["headroom"] >= lag_law.LEAST_HEADROOM and fits[27.0][1]["headroom"] is None
 
 
 def test_missing_run_fails(runs, tmp_path, coarse):
