@@ -137,3 +137,37 @@ With wcs passives at ff the early codes of the linear transfer sit about 9 mV hi
 fast_hot's own bcs passives (+7.9 mV at code 36 against -1.4 mV), still within the row. This
 case sets the pedestal at 85 C (note Spill pedestal). ls_flip and tgate_ron contain no kit
 resistor or MIM, so their passives crossings repeat the figures of the corner they come from.
+
+Gamma conversion at the pairings
+--------------------------------
+
+The gamma staircase follows temperature but not the process, so attempt 4 also ran conv_gamma
+at the pairings of process and temperature that the corners leave out, each at its corner's
+supply and passives, and at ff, 85 C and 3.0 V. The worst error after endpoint correction, on
+the extracted core (attempt 4's record file, doc/records/gamma_attempt_4.txt, commit beab680):
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - -20 C
+     - 27 C
+     - 85 C
+   * - ss, 3.0 V, wcs passives
+     - +9.1 mV (slow_cold)
+     - +13.5 mV
+     - +16.6 mV
+   * - tt, 3.3 V
+     - -6.7 mV
+     - +8.1 mV (tt)
+     - +10.8 mV
+   * - ff, 3.6 V, bcs passives
+     - -14.4 mV
+     - -13.8 mV
+     - -14.9 mV (fast_hot); -13.7 mV at 3.0 V
+
+ss lies high through the middle and upper codes and ff low around code 109, by 22 mV between
+them at code 109 and 85 C. Four pairings miss the gamma row's 12.5 mV as fast_hot does, and they
+are listed with the row on signoff/pending. The spread is the limit of a staircase that follows
+temperature alone (Gamma conversion attempts, Attempt 4). The passives crossings were not run
+on the gamma staircase.

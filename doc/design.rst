@@ -132,31 +132,57 @@ Staircase
 ---------
 
 The benches use R0 = 0.80 V and a first step of 30 mV. During the spill the staircase rests on
-a pedestal that follows temperature (note Spill pedestal). Each law has its own pedestal,
-span and drain, given at 27 C:
+a pedestal (note Spill pedestal). Each law has its own pedestal, span and drain, and each of the
+three follows temperature through its own resistor in the bench's sources: a current into
+100 Ohm with a tc1 and tc2, in series with the staircase for the pedestal and the span, and as
+the drain pin's source for the drain. Their values at the ends and the middle of the range are:
 
 .. list-table::
    :header-rows: 1
 
    * - staircase
+     - temperature
      - pedestal
-     - pedestal's rise
      - span
      - drain
    * - gamma 2.2
-     - 137 mV
-     - proportional to absolute temperature
-     - 0.76 V
-     - 1.1 V
+     - -20 C
+     - 145.1 mV
+     - 0.6786 V
+     - 2.172 V
+   * -
+     - 27 C
+     - 167.5 mV
+     - 0.6464 V
+     - 2.462 V
+   * -
+     - 85 C
+     - 196.3 mV
+     - 0.6365 V
+     - 2.727 V
    * - linear
-     - 46 mV
-     - 0.285 mV/K
+     - -20 C
+     - 32.6 mV
      - 0.74 V
      - none
+   * -
+     - 27 C
+     - 46 mV
+     - 0.74 V
+     - none
+   * -
+     - 85 C
+     - 62.5 mV
+     - 0.74 V
+     - none
+
+The gamma staircase's coefficients pass through the lag law's best design at each of the three
+temperatures (Gamma conversion attempts, Attempt 4). The linear pedestal rises 0.285 mV/K and its
+span is fixed.
 
 The drain pin carries the bottom plate of one CM unit in every column. It rests at the drain's
 value, falls linearly to 0 V from clock 0 to clock 256 and rises again during clock 292, while
 kp1 holds S at ground. The charge it pulls from S during the ramp is metered from T by TM1, so
-it is part of the sample (Gamma conversion attempts, section Attempt 3). Like the pedestal, its
-value follows absolute temperature. The staircase, drain, clock, vs and vb reach the circuit
+it is part of the sample (Gamma conversion attempts, section Attempt 3). Its value follows
+temperature as the table gives. The staircase, drain, clock, vs and vb reach the circuit
 through source impedances with real edges.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the requirements
 and the plan. Findings 1 to 16 are theirs, cases S1 to S3 come from a second reading of the plan,
 cases R1 to R5 come from the review of the revised plan after the first cut, cases B1 to B9 from a
-review of the built design, and T1 to T7 and K1 to K4 from the review of the table mode and its
-trials (the last two tables). Each is given with the failing case, its severity, the fix or the reason for none, the run that covers it and
+review of the built design, T1 to T7 and K1 to K4 from the review of the table mode and its
+trials, and G1 and G2 from the review of the mended chain's gamma rows (the last three tables). Each is given with the failing case, its severity, the fix or the reason for none, the run that covers it and
 what that run measured. Unless a line says
 otherwise, the figures come from ``signoff run signoff/khomet.toml`` on the schematic with
 estimated wire loads, at commit 07d4e3b.
@@ -137,7 +137,7 @@ estimated wire loads, at commit 07d4e3b.
        pending after three recorded attempts. make lag at 5928cc3 and trials on copies (case B4):
        one staircase (160 mV, 2.2 V, 0.70 V) gave 11.8, 15.7 and 13.4 mV on the circuit before
        case B1, and 27.7 mV at ff, 85 C, 3.0 V (Gamma conversion attempts, Where the rows
-       stand)
+       stand). Attempt 4, a staircase that follows temperature: 8.1, 9.1 and 14.9 mV (case G1)
    * - 14
      - TM2's gate charge couples the line step into B, with a voltage dependence
      - medium
@@ -227,7 +227,8 @@ estimated wire loads, at commit 07d4e3b.
        best drain is about 2.2 V at 27 C with a 160 mV pedestal and a 0.70 V span, not 1.1 V
      - conv_gamma at every corner
      - 29.3, 25.7 and 38.6 mV at tt, slow_cold and fast_hot (attempt 3, signoff sim at commit
-       f34bf34); the gamma rows stay pending, out of reach after three attempts
+       f34bf34); attempt 4 sized pedestal, drain and span at each temperature with the refitted
+       law (case G1)
    * - R5
      - the hold bench watched T - B, which reads only part of a charge into B, and also reads a
        charge into T, which never reaches the line
@@ -447,3 +448,43 @@ signoff/pending with the mode.
      - the fine step is set from the extracted S_F
      - conv_fine at three corners
      - not built
+
+Review of the mended chain's gamma rows
+---------------------------------------
+
+Two staircases of the refitted lag law were run on copies of the mended chain before this review
+(Gamma conversion attempts, Where the rows stand). The review withdrew gamma_conversion's
+out-of-reach entry and asked for a fourth attempt and for record files behind the typical row's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - measured now
+   * - G1
+     - the refitted law put each corner's own staircase under 12.5 mV, so the row at every corner
+       was not shown out of reach, and a staircase fitted to the three corners could hide a
+       process dependence
+     - high
+     - attempt 4: one staircase whose pedestal, drain and span follow temperature through
+       resistors with their own tc1 and tc2, chosen by the law before it ran, at each
+       temperature over the three processes (Gamma conversion attempts, Attempt 4)
+     - conv_gamma at the three corners in the sign-off, and outside it at the six pairings of
+       process and temperature and at ff, 85 C and 3.0 V (doc/records/gamma_attempt_4.txt)
+     - 8.1, 9.1 and 14.9 mV at tt, slow_cold and fast_hot, 6.7 to 16.6 mV at the pairings and
+       13.7 mV at the low-supply crossing (attempt 4's record, commit beab680). fast_hot still
+       misses, by the spread between processes at one temperature, which a staircase that
+       follows temperature cannot take out
+   * - G2
+     - the out-of-reach entries named no record file, so neither gamma row's record stood
+     - medium
+     - scripts/gamma_record.py reruns conv_gamma at the three corners from each attempt's own
+       commit into doc/records/gamma_attempt_1.txt to gamma_attempt_3.txt, which the locked
+       gamma_conversion_typical names, and writes attempt 4's record the same way
+     - the whole sign-off
+     - CI_G2_PLACEHOLDER

@@ -9,7 +9,16 @@ changes more than tenfold across the codes. Its first 40 codes are nearly flat, 
 30 mV first step S keeps creeping for microseconds. The term does not depend on device sizes.
 
 Each attempt below says what the circuit was and what conv_gamma measured. Three recorded
-attempts are owed before the rows can be called out of reach.
+attempts are owed before a row can be called out of reach. Each attempt also has a record file,
+doc/records/gamma_attempt_1.txt to gamma_attempt_4.txt, with conv_gamma's levels and errors at
+every code it converts. ``scripts/gamma_record.py`` writes it by rerunning conv_gamma in a
+worktree of the attempt's own commit, one ``signoff sim`` a case, for example::
+
+   python3 scripts/gamma_record.py 07d4e3b "gamma_conversion, attempt 1: first cut" \
+       doc/records/gamma_attempt_1.txt
+
+The reruns of attempts 1 to 3 gave the figures of their sections below to the last digit
+quoted. The locked gamma_conversion_typical names the first three files.
 
 Attempt 1: first cut
 --------------------
@@ -78,7 +87,8 @@ Fitting and runs
 
 ``make lag`` reruns the whole analysis outside CI. It simulates four one-column benches
 (benches/lag_*.sp, one column at code 255 from reset to the end of the ramp) and conv_linear and
-conv_gamma at tt, slow_cold and fast_hot, and lag_gamma once more at the crossing, all through
+conv_gamma at tt, slow_cold and fast_hot and, since attempt 4, at the six pairings of process and
+temperature that the corners leave out, and lag_gamma once more at the crossing, all through
 ``signoff sim`` on benches/lag.toml. That configuration includes the sign-off configuration and
 adds the four benches. It is not in signoff/, so CI's ``signoff run`` never reads it.
 ``scripts/lag_law.py`` then fits and prints. Each corner's fit uses these runs:
@@ -102,7 +112,7 @@ adds the four benches. It is not in signoff/, so CI's ``signoff run`` never read
      - the linear staircase of the sign-off
      - the chain's gain and bow, on its seven codes
    * - lag_gamma
-     - the gamma staircase of the sign-off (137 mV pedestal, 1.1 V drain, 0.76 V span)
+     - the gamma staircase of the sign-off (attempt 3's until attempt 4)
      - held out: S and least T - S
    * - conv_gamma
      - the same
@@ -114,8 +124,8 @@ adds the four benches. It is not in signoff/, so CI's ``signoff run`` never read
 The first three staircases are those of the first cut with R0 = 0.80 V, the pedestals following
 absolute temperature from their 27 C values. ``make lag`` ran at commit 5928cc3 in about
 19 minutes, two simulations side by side, and the tables below are taken from its printout.
-doc/records/lag_law.txt holds the printout of the rerun on the mended chain (The law on the
-mended chain, below).
+doc/records/lag_law.txt holds the printout of its latest run, at commit 13fef25 on attempt 4's
+staircase, which took 22 minutes with eight simulations side by side (Attempt 4, below).
 
 .. list-table:: Fitted law
    :header-rows: 1
@@ -394,7 +404,9 @@ The low-supply mend (TM2 and TMR at 8/1, vb at 0.80 V, note Linearity at the fas
 low-supply crossing) changed the chain from the held charge to the line, and attempt 3's gamma
 staircase then gave 35.7, 29.6 and 43.7 mV at tt, slow_cold and fast_hot (CI run of commit
 9fe85a7). ``make lag`` was run again on that circuit; its printout names commit 6e5b949, whose
-circuits and benches are those of the CI run, and it is kept in doc/records/lag_law.txt. TM1's
+circuits and benches are those of the CI run. That printout is doc/records/lag_law.txt as
+committed in eb1547a; the file now holds attempt 4's run, which gives the same three corners'
+laws to the digits printed. TM1's
 law came out as before (VT, n, b and i_s within 1 % at each corner), and the chain's bow,
 fitted on conv_linear, fell from 34 to 47 mV to 7 to 11 mV, because the top codes are no longer
 compressed.
@@ -427,3 +439,147 @@ The conclusions stand on the mended chain. The typical row stays out of reach, s
 best at tt alone is 10.2 mV against 6.25 mV. The row at every corner is not shown out of reach:
 each corner's own staircase is below 12.5 mV by the law, and one staircase for all three is at
 12.9 to 18.1 mV. None of these staircases has been run on the mended chain yet.
+
+Attempt 4: staircase following temperature
+------------------------------------------
+
+The chain of the sign-off (TM2 and TMR at 8/1, vb at 0.80 V, core extracted) with a gamma
+staircase whose pedestal, drain and span each follow temperature through its own resistor. Each
+is a current into 100 Ohm with its own tc1 and tc2, the pedestal and span in series with the
+staircase source and the drain as its pin's source (Khomet design, Staircase). Attempt 3's
+staircase had its pedestal and drain proportional to absolute temperature and a fixed span.
+
+The staircase can follow temperature but not the process, so the law had to serve every process
+at each temperature. ``make lag`` now fits it at the six pairings of process and temperature
+that the corners leave out as well as at the corners: tt at -20 and 85 C (tt_cold, tt_hot), ss
+at 27 and 85 C (slow_room, slow_hot, at 3.0 V with wcs passives) and ff at -20 and 27 C
+(fast_cold, fast_room, at 3.6 V with bcs passives). At every one of them it fits S within 0.8 to
+1.1 mV in sample and conv_gamma's line errors within 1.0 to 4.5 mV out of sample. The search also
+gained two bounds that the first cut of it lacked (note Staircase search bounds): the swing may
+not pass 1.75 V, because code 0 lands near 0.84 V and TM2's precharge needs the line's top
+0.4 V under vdd at 3.0 V, and TM1 keeps 0.12 V of headroom with vdd at 3.0 V at every corner
+judged, not only at the ff, 85 C, 3.0 V crossing. The grid is now halved four times about its
+best point, because the optimum is narrow.
+
+At each of -20, 27 and 85 C the law chose, before any run, the pedestal, drain and span with the
+least worst error over every code at the three processes there. It held a swing of at least
+1.62 V, 20 mV over the row, because the law reads conv_gamma's swing 11 to 16 mV above the
+transistors. A simplex search then refined each design on values rounded to 0.1 mV, 1 mV and
+0.1 mV. tc1 and tc2 pass through the three designs:
+
+.. list-table:: Attempt 4's staircase
+   :header-rows: 1
+
+   * - temperature
+     - pedestal
+     - drain
+     - span
+     - the law's worst over every code there
+   * - -20 C
+     - 145.1 mV
+     - 2.172 V
+     - 0.6786 V
+     - 12.3 mV (slow_cold, code 35)
+   * - 27 C
+     - 167.5 mV
+     - 2.462 V
+     - 0.6464 V
+     - 13.2 mV (slow_room, code 38)
+   * - 85 C
+     - 196.3 mV
+     - 2.727 V
+     - 0.6365 V
+     - 15.4 mV (fast_hot, code 108, and slow_hot, code 41)
+   * - tc1
+     - 2.89868e-3 /K
+     - 2.21505e-3 /K
+     - -7.03657e-4 /K
+     -
+   * - tc2
+     - 1.13467e-6 /K^2
+     - -6.19414e-6 /K^2
+     - 7.57922e-6 /K^2
+     -
+
+From -20 to 85 C absolute temperature rises 1.41 times, the pedestal 1.35 times and the drain
+1.26 times, and the span falls by 6 %. At 85 C the drain rests at 2.73 V, so its source must come within
+0.27 V of a 3.0 V supply.
+
+.. list-table:: Attempt 4, law and transistors on conv_gamma's codes
+   :header-rows: 1
+
+   * - case
+     - law
+     - transistors
+     - swing
+   * - tt (27 C, 3.3 V)
+     - +9.8 mV (code 36)
+     - +8.1 mV (code 219)
+     - 1.680 V
+   * - slow_cold (ss, -20 C, 3.0 V)
+     - +12.2 mV (code 36)
+     - +9.1 mV (code 36)
+     - 1.709 V
+   * - fast_hot (ff, 85 C, 3.6 V)
+     - -15.4 mV (code 109)
+     - -14.9 mV (code 109)
+     - 1.672 V
+   * - tt at -20 C
+     - +9.4 mV (code 36)
+     - -6.7 mV (code 109)
+     - 1.723 V
+   * - tt at 85 C
+     - +11.3 mV (code 36)
+     - +10.8 mV (code 36)
+     - 1.670 V
+   * - ss at 27 C
+     - +13.2 mV (code 36)
+     - +13.5 mV (code 182)
+     - 1.668 V
+   * - ss at 85 C
+     - +15.3 mV (code 36)
+     - +16.6 mV (code 182)
+     - 1.660 V
+   * - ff at -20 C
+     - -11.9 mV (code 109)
+     - -14.4 mV (code 109)
+     - 1.731 V
+   * - ff at 27 C
+     - -12.9 mV (code 109)
+     - -13.8 mV (code 109)
+     - 1.685 V
+   * - ff at 85 C and 3.0 V
+     - not fitted
+     - -13.7 mV (code 109)
+     - 1.661 V
+
+The transistors lie within 4.5 mV of the law at every case that it was fitted for, and it was
+fitted on none of these runs. tt and slow_cold now meet the row's 12.5 mV, and fast_hot misses it by 2.4 mV, so
+gamma_conversion stays unmet. The typical row's 6.25 mV is missed by 1.9 mV at tt.
+
+What is left is the spread between processes at one temperature. ss lands high through the
+middle and upper codes and ff low around code 109, and at 85 C the two differ by 22 mV at code
+109. A staircase that follows temperature moves them together, so the law's best over the three
+processes at 85 C is 15.4 mV. A staircase fitted to the three corners alone would hide this: at
+each temperature the law's best design for the corner there gives 7.3 mV at slow_cold, 8.0 mV at
+tt and 8.8 mV at fast_hot over every code, but 21.8 mV for ff at -20 C, 17.9 mV for ff at 27 C
+and 20.9 mV for ss at 85 C. That staircase was therefore not built.
+
+The law's figures come from ``make lag`` at commit 13fef25, kept in doc/records/lag_law.txt.
+The first search of this kind ran on the same fitted runs from an uncommitted tree and chose the
+same staircase to the last digit. The transistors' figures come from attempt 4's record file,
+``scripts/gamma_record.py beab680`` with the cases tt, slow_cold, fast_hot, tt at -20 and 85 C,
+slow_cold at 27 and 85 C, fast_hot at -20 and 27 C, and fast_hot at vdd 3.0 V, each ``signoff
+sim signoff/khomet.toml conv_gamma`` on the extracted core.
+
+Where the rows stand after attempt 4
+------------------------------------
+
+Attempt 4 is the circuit kept, because it lowers every corner's figure by 20 to 29 mV against
+attempt 3. gamma_conversion misses at fast_hot and stays on signoff/pending with its figures, as
+do the pairings where conv_gamma passes 12.5 mV (Crossings). gamma_conversion_typical stays out
+of reach with the three locked record files: the law's best at tt alone is 8.2 mV over every
+code, above its 6.25 mV. With a staircase that follows only temperature the row at every corner
+is bounded by the spread between processes, and the law puts that bound at 15.4 mV at 85 C. The
+table mode takes its gamma from a table and converts on a linear staircase, where the lag is an
+offset at every process, and it is the next route.

@@ -27,7 +27,8 @@ staircase), Khomet core layout (the drawn and extracted core), Error model (the 
 block benches and how it meets the transistors), Design review (the review of the plan, its cases
 and what each run measured), Gamma conversion attempts, Crossings (the benches at the corner
 pairings that the sign-off corners leave out), and one note for each design failure met on the
-way (doc/notes/). doc/records/ holds the model's 256-code records and budgets at each corner.
+way (doc/notes/). doc/records/ holds the model's 256-code records and budgets at each corner,
+the lag law's last printout and the record file of each gamma attempt.
 
 ## Results
 
@@ -93,14 +94,14 @@ that used to miss, linearity at ff, 85 C and vdd 3.0 V, is now the project's row
 linearity_low_supply on the extracted core, met with TM2 and TMR at 8/1 and vb at 0.80 V
 (note Linearity at the fast, hot, low-supply crossing).
 
-The gamma rows are out of reach in the locked limits after three recorded attempts, with the
-lag law's analysis. `make lag` refits that law from its own benches, and the refit does not
-bear out the floor that the records cite for gamma_conversion: one staircase with a higher
-pedestal and twice the drain gave 11.8, 15.7 and 13.4 mV on copies of the circuit before the
-low-supply mend, against the limit of 12.5 mV, and on the mended chain the law puts each
-corner's own staircase between 8.4 and 10.2 mV. None of them has been run on the mended chain
-(Gamma conversion attempts, The law on the mended chain). gamma_conversion_typical stays out of
-reach.
+The gamma staircase is attempt 4 of Gamma conversion attempts: its pedestal, drain and span
+each follow temperature through their own tc1 and tc2, chosen by the lag law over all three
+processes at -20, 27 and 85 C. gamma_conversion is met at tt and slow_cold and missed at
+fast_hot, because the spread between processes at one temperature is more than a staircase that
+follows temperature alone can take out, and four of the six process and temperature pairings
+that the corners leave out miss as well (Crossings). gamma_conversion_typical stays out of reach
+with the three record files that its locked row names. Each attempt's record file, rerun from
+its own commit by scripts/gamma_record.py, is in doc/records.
 
 ## Set-up
 
@@ -144,10 +145,13 @@ by side) and writes its 256-code records and budgets to doc/records/ and the bud
 datasheet, each naming the commit. `make tables TABLE_RUN="..."` writes the rows table of the
 datasheet and of this README from a whole sign-off's spec folders.
 
-`make lag` reruns TM1's lag law outside CI (about 19 minutes, two simulations side by side): its
-one-column benches (benches/lag.toml, which CI never reads) and conv_linear and conv_gamma at the
-three corners, then the fit, which prints the misfit in and out of sample and the best
-staircases (Gamma conversion attempts). Its last output is in doc/records/lag_law.txt.
+`make lag` reruns TM1's lag law outside CI (about 22 minutes, eight simulations side by side):
+its one-column benches (benches/lag.toml, which CI never reads) and conv_linear and conv_gamma at
+the three corners and at the six process and temperature pairings that they leave out, then the
+fit, which prints the misfit in and out of sample, the best staircases and the staircase that
+follows temperature (Gamma conversion attempts). Its last output is in doc/records/lag_law.txt.
+`python3 scripts/gamma_record.py COMMIT TITLE FILE [--case CORNER[:NAME=VALUE]]...` reruns
+conv_gamma in a worktree of a commit and writes a gamma attempt's record file.
 
 ## Sign-off
 
