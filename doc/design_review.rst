@@ -333,7 +333,7 @@ and worked its cases against the runs. Its cases are B1 to B9.
      - tgate_gates_swapped now swaps the gates inside the line switch and fails tgate_ron; thresh
        runs one line
      - the whole of .ci/run, timed
-     - 18 min 20 s for the whole of .ci/run on 8 cores (CI run of commit 9fe85a7); thresh takes
+     - 15 min 44 s for the whole of .ci/run on 8 cores (CI run of commit 40eea94); thresh takes
        66 s a sample at tt (signoff sim thresh at tt, commit e03666b)
    * - B7
      - S and T shared 7.2 fF in the drawn core, so after a code-0 hold at fast_hot T reached
@@ -360,8 +360,8 @@ and worked its cases against the runs. Its cases are B1 to B9.
      - records rewritten by make model on a clean tree, the plots name the runs of their data,
        and the notes name what was run or say that a run is not recorded
      - make model and make plots
-     - records and budget from make model at 293fede; transfer and INL plots name make model at
-       293fede and the CI run of commit 9fe85a7, the settling plot a rerun of that CI run's deck
+     - records and budget from make model at 7dd3eb7; transfer and INL plots name make model at
+       7dd3eb7 and the CI run of commit 40eea94, the settling plot a rerun of that CI run's deck
 
 Review of the table mode
 ------------------------
@@ -487,4 +487,5 @@ out-of-reach entry and asked for a fourth attempt and for record files behind th
        commit into doc/records/gamma_attempt_1.txt to gamma_attempt_3.txt, which the locked
        gamma_conversion_typical names, and writes attempt 4's record the same way
      - the whole sign-off
-     - CI_G2_PLACEHOLDER
+     - the sign-off notes gamma_conversion_typical as unmet and recorded as out of reach, naming
+       the three files, and lists it open with 8.117 mV at tt (CI run of commit 40eea94)
