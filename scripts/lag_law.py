@@ -63,8 +63,8 @@ def levels_of(stair, celsius=27.0):
 
 
 def condition(name):
-    """The run folder's name under spec/BENCH, the temperature and the supply of a corner, or of tt moved in
-    temperature."""
+    """The run folder's name under spec/BENCH, the temperature and the supply of a corner, or of a pairing
+    (a corner's process and supply moved in temperature)."""
     if name in CORNERS:
         return name, CORNERS[name], SUPPLIES[name]
     corner, celsius = PAIRINGS[name]
@@ -149,8 +149,9 @@ class Corner:
         """Least T less S with vdd at its lowest, since T starts from vs and falls with it."""
         return self.headroom.lowered(self.vdd - LOW_VDD).least(trace, source)
 
-    def design_headroom(self, stair):
-        trace = self.trace(stair)
+    def design_headroom(self, stair, trace=None):
+        """Least T less S of a staircase with vdd at its lowest, from its trace if one is at hand."""
+        trace = self.trace(stair) if trace is None else trace
         return self.low_supply_headroom(trace, self.law.sources(trace.held, self.drain(stair)))
 
 
@@ -199,11 +200,12 @@ def evaluate(corners, crossing, stair):
     all_codes = np.arange(timing.RAMP_STEPS)
     result = {"stair": stair, "corners": {}, "headroom": None}
     for corner in corners:
-        held = corner.trace(stair).held
+        trace = corner.trace(stair)
+        held = trace.held
         result["corners"][corner.name] = {"worst": worst_at(corner.errors(stair, held, codes), codes),
                                           "every_code": worst_at(corner.errors(stair, held, all_codes), all_codes),
                                           "swing": corner.chain.swing(held),
-                                          "headroom": corner.design_headroom(stair)}
+                                          "headroom": corner.design_headroom(stair, trace)}
     if crossing is not None:
         result["headroom"] = crossing.design_headroom(stair)
     return result
@@ -229,7 +231,7 @@ def search(corners, crossing, drains, make=gamma_design, least_swing=LEAST_SWING
             swing = corner.chain.swing(trace.held)
             if not least_swing <= swing <= LARGEST_SWING:
                 return None
-            if corner.low_supply_headroom(trace, corner.law.sources(trace.held, corner.drain(stair))) < LEAST_HEADROOM:
+            if corner.design_headroom(stair, trace) < LEAST_HEADROOM:
                 return None
             worst = max(worst, float(np.abs(corner.errors(stair, trace.held, codes)).max()))
         return worst
