@@ -16,7 +16,7 @@ from khomet import blocks, measure, model, stimuli  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 DRAIN_SPAN = 1.7
-NOISE_CURRENTS = {"i_meter": 100e-9, "i_line": 130e-9, "i_clamp": 10e-9}
+NOISE_CURRENTS = {"i_meter": 100e-9, "i_clamp": 10e-9}
 MID_CODE = 128
 MISMATCH_COLUMNS = 12
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
@@ -79,8 +79,9 @@ def block_benches(folder, header, netlist, celsius):
     spill = blocks.read_spill(simulate("spill", folder, header, netlist))
     simulate("clamp", folder, header, netlist)
     clamp = blocks.read_clamp(folder / "clamp.dat")
-    chain = blocks.read_chain(simulate("chain", folder, header, netlist), len(levels))
-    return model.Corner(celsius, law, caps, spill, chain, clamp)
+    chain_log = simulate("chain", folder, header, netlist)
+    chain = blocks.read_chain(chain_log, len(levels))
+    return model.Corner(celsius, law, caps, spill, chain, clamp), blocks.read_line_end_current(chain_log)
 
 
 def mismatch(folder, header, netlist):
@@ -92,9 +93,11 @@ def mismatch(folder, header, netlist):
     return float(np.std(chain.line, ddof=1))
 
 
-def noise(folder, header, netlist, corner):
-    """Line noise from the three sampling nodes, each as stationary noise from .noise."""
-    parameters = "".join(f".param {name}={value:g}\n" for name, value in NOISE_CURRENTS.items())
+def noise(folder, header, netlist, corner, line_current):
+    """Line noise from the three sampling nodes, each as stationary noise from .noise; TM2 meters
+    at its current at the end of the chain bench's window."""
+    currents = dict(NOISE_CURRENTS, i_line=line_current)
+    parameters = "".join(f".param {name}={value:g}\n" for name, value in currents.items())
     simulate("noise", folder, header, netlist, parameters)
     at_s, at_co, at_line = measure.parse_values((folder / "noise.txt").read_text(),
                                                 ["noise_s_v", "noise_co_v", "noise_line_v"], "noise bench")
@@ -127,9 +130,9 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner_name, celsius = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
     try:
-        corner = block_benches(folder, header, netlist, celsius)
+        corner, line_current = block_benches(folder, header, netlist, celsius)
         gamma, linear = model.convert(corner, "gamma"), model.convert(corner, "linear")
-        line_noise = noise(folder, header, netlist, corner)
+        line_noise = noise(folder, header, netlist, corner, line_current)
         line_sigma = mismatch(folder, header, netlist)
         codes, levels = transistors(folder, header, netlist)
         ours, theirs = model.run_errors(gamma, codes, levels)
@@ -155,6 +158,7 @@ def main():
             ("linear_inl_mv", abs(model.worst(linear.errors)) * 1e3),
             ("linear_dnl_lsb", np.abs(model.dnl(linear.errors)).max()),
             ("noise_uv", line_noise * 1e6),
+            ("line_end_current_na", line_current * 1e9),
             ("mismatch_sigma_mv", line_sigma * 1e3)]
     rows += [(f"code_{code}_model_error_mv", error * 1e3) for code, error in zip(codes, ours)]
     rows += [(f"code_{code}_transistor_error_mv", error * 1e3) for code, error in zip(codes, theirs)]

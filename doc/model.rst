@@ -79,7 +79,8 @@ line switch and the level shifters are always schematics.
      - the line's sigma over twelve columns
    * - noise.sp
      - .noise without KLU at S while TM1 meters at 100 nA, across CO while TR is on, and at the
-       line while TM2 meters at 130 nA, each from 10 kHz up
+       line while TM2 meters at its current at the end of chain.sp's drive window (the middle
+       column's drop across the line's 2 kOhm), each from 10 kHz up
      - th_inv, cap_array, ref_gen, out_pmos and tgate schematics
      - the line's noise, an estimate
    * - conversion.sp

@@ -28,6 +28,7 @@ CHAIN_READS = {"t_start": 19.9, "t_prehold": 40.4, "t_held": 42.9, "t_restored":
                "t_level": 77.0 + 40.0 / timing.CLOCK_NS}
 CHAIN_STOP = 78.0
 CHAIN_COLUMNS = 12
+LINE_RESISTANCE = 2e3
 CHAIN_NODES = ["t_start", "b_start", "t_prehold", "s_prehold", "b_prehold", "b_held", "b_restored", "b_end", "line"]
 
 
@@ -105,7 +106,18 @@ def chain_include(levels, start_level):
                  ("b_prehold", "b", "t_prehold"), ("b_held", "b", "t_held"), ("b_restored", "b", "t_restored"),
                  ("b_end", "b", "t_end"), ("line", "line", "t_level")]
         text += [f".meas tran {name}{column} find v({node}{column}) at={{{time}}}\n" for name, node, time in reads]
+    middle = len(levels) // 2
+    text.append(f".meas tran line_drop_end find par('v(load{middle})-v(line{middle})') at={{t_end}}\n")
     return "".join(text)
+
+
+def read_line_end_current(text, source="chain bench"):
+    """TM2's current at the end of the drive window in the chain bench's middle column: the drop
+    from the load's 10 pF to the line across its 2 kOhm, which carries all of it but CX's small share."""
+    (drop,) = measure.parse_values(text, ["line_drop_end"], source)
+    if drop <= 0:
+        raise BlockError(f"{source}: the load must still discharge into the line at the window's end, drop {drop} V")
+    return drop / LINE_RESISTANCE
 
 
 @dataclasses.dataclass(frozen=True)

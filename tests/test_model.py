@@ -277,6 +277,21 @@ def test_chain_reading_needs_every_column_and_a_rising_line(tmp_path):
         blocks.read_chain(falling, 4)
 
 
+def test_line_end_current_is_the_drop_across_the_line_resistor():
+    assert blocks.read_line_end_current("line_drop_end = 2.6e-4\n") == pytest.approx(130e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.read_line_end_current("line_drop_end = -2.6e-4\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.read_line_end_current("line_drop = 2.6e-4\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.read_line_end_current("line_drop_end = 2.6e-4x\n")
+
+
+def test_chain_bench_reads_the_line_drop_in_its_middle_column():
+    text = blocks.chain_include([0.1, 0.2, 0.3, 0.4], 0.1)
+    assert ".meas tran line_drop_end find par('v(load2)-v(line2)') at={t_end}" in text
+
+
 def test_chain_drop_counts_the_charge_on_co_not_the_clamp_lift():
     chain = chain_of(np.array([0.0, 0.5, 1.0]))
     lifted = dataclasses.replace(chain, t_prehold=chain.t_prehold + 0.1, b_prehold=chain.b_prehold + 0.1)

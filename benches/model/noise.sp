@@ -11,7 +11,8 @@ vkd kd 0 {vdd}
 vkp2 kp2_b 0 {vdd}
 
 * TM1 metering into C_S at the current of a steep step, T held by a source
-.param i_meter=100n i_line=130n b_line=0.9 i_clamp=10n
+.param b_line=0.9
+* i_meter, i_clamp and i_line (TM2's current at the chain bench's window end) come from benches/model.py
 vt_held t_held 0 {vdd-1.0}
 imeter s_meter 0 {i_meter}
 xmeter ramp t_held s_meter kp1 vdd vdd vs vdd 0 th_inv
