@@ -16,7 +16,7 @@ NGSPICE_SHIM_SRC ?= /usr/local/share/ngspice/scripts/src
 export FLOW_HOME ?= /opt/orfs/flow
 
 BUILD_DIR := build
-RTL_CTRL  := rtl/khomet_clock_gate.sv rtl/khomet_ctrl.sv
+RTL_CTRL  := rtl/khomet_clock_gate.sv rtl/khomet_gamma_table.sv rtl/khomet_ctrl.sv
 COSIM_TOP := rtl/khomet_cosim.v
 COSIM_DIR := $(BUILD_DIR)/cosim
 COSIM_SO  := $(COSIM_DIR)/khomet_cosim.so
@@ -46,7 +46,7 @@ PLOT_CORNERS := tt slow_cold fast_hot
 MODEL_RECORDS := $(foreach law,gamma linear,$(foreach corner,$(PLOT_CORNERS),$(PLOT_RECORDS)/model_$(law)_$(corner).csv))
 SIGNOFF_POINTS := $(foreach bench,conv_gamma conv_linear,$(foreach corner,$(PLOT_CORNERS),$(PLOT_SPEC)/$(bench)/$(corner)/post.log))
 
-.PHONY: all build stimuli cosim synth layout layout-png plots tables model lag main logic gatesim flow test signoff $(BENCHES) clean
+.PHONY: all build stimuli gamma-table cosim synth layout layout-png plots tables model lag main logic gatesim flow test signoff $(BENCHES) clean
 
 all: build
 
@@ -55,6 +55,10 @@ build: cosim synth layout $(VENV)/bin/python
 # bench stimuli are committed; this rewrites them from khomet/stimuli.py
 stimuli:
 	$(PYTHON) -m khomet.stimuli benches/stimuli
+
+# the controller's gamma table is committed; this rewrites it from scripts/gamma_table.py
+gamma-table:
+	$(PYTHON) scripts/gamma_table.py
 
 # Verilator model for d_cosim
 # vlnggen's shim mishandles ports over 32 bits, so it is built from a corrected copy, and

@@ -42,6 +42,33 @@ def history(stimulus, levels):
     return max(spreads)
 
 
+def boundary_step(points, below, above):
+    """The line's step between two codes of a conversion, which straddle a coarse boundary."""
+    levels = dict(points)
+    if below not in levels or above not in levels:
+        raise measure.MeasureError(f"codes {below} and {above} must both be converted")
+    return levels[above] - levels[below]
+
+
+def kick_margin(kicked, settled):
+    """B's least margin below the clamp's level at the fine current: each column's B at the end of
+    the fine lead-in less its highest level just after its coarse hold."""
+    if len(kicked) != len(settled) or not kicked:
+        raise measure.MeasureError("need a settled B for every kicked one, at least one column")
+    return min(fine - kick for kick, fine in zip(kicked, settled))
+
+
+def table_figures(path, stimulus, points):
+    codes = stimulus.codes[-1]
+    kicked = measure.read_values(path, [f"b_kick{column}" for column in range(COLUMNS)])
+    settled = measure.read_values(path, [f"b_fine{column}" for column in range(COLUMNS)])
+    low, high = stimuli.TABLE_BOUNDARY
+    if low not in codes or high not in codes:
+        raise measure.MeasureError(f"codes {low} and {high} must both be converted")
+    return [("codes_52_53_step_mv", f"{boundary_step(points, low, high) * 1e3:.3f}"),
+            ("kick_margin_mv", f"{kick_margin(kicked, settled) * 1e3:.2f}")]
+
+
 def figures(path, bench):
     stimulus = stimuli.STIMULI[bench]
     levels = read_levels(path)
@@ -51,7 +78,7 @@ def figures(path, bench):
     rows = []
     for (code, level), error in zip(points, errors):
         rows += [(f"code_{code}_line_v", f"{level:.6f}"), (f"code_{code}_error_mv", f"{error * 1e3:.3f}")]
-    name = "gamma_err_mv" if bench == "conv_gamma" else "inl_mv"
+    name = {"conv_gamma": "gamma_err_mv", "conv_table": "table_err_mv"}.get(bench, "inl_mv")
     rows += [(name, f"{abs(measure.worst(errors)) * 1e3:.3f}"), ("swing_v", f"{points[-1][1] - points[0][1]:.6f}")]
     early = [abs(error) for (code, _), error in zip(points, errors) if 0 < code < 8]
     if early:
@@ -60,11 +87,13 @@ def figures(path, bench):
     rows.append(("code0_charge_drift_mv", f"{measure.charge_drift(b_from, t_from, b_to, t_to, alpha) * 1e3:.4f}"))
     if bench == "conv_linear":
         rows.append(("history_mv", f"{history(stimulus, levels) * 1e3:.3f}"))
+    if bench == "conv_table":
+        rows += table_figures(path, stimulus, points)
     return rows
 
 
 def main(argv=None):
-    return measure.script(figures, __doc__, argv, ["conv_gamma", "conv_linear"])
+    return measure.script(figures, __doc__, argv, ["conv_gamma", "conv_linear", "conv_table"])
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-RTL = ["rtl/khomet_clock_gate.sv", "rtl/khomet_ctrl.sv"]
+RTL = ["rtl/khomet_clock_gate.sv", "rtl/khomet_gamma_table.sv", "rtl/khomet_ctrl.sv"]
 TB_VERILATOR = "tests/logic/khomet_ctrl_tb.sv"
 TB_ICARUS = "tests/logic/khomet_reset_tb.sv"
 TOOLS = ["verilator", "iverilog", "vvp"]

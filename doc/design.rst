@@ -59,7 +59,7 @@ Blocks
      - ramp vs vb drain line0..7 kh_in0..7 kp1_in kb_in kc_in kr_in kg_in kp2_in kd_in vddl vdd vss
    * - controller
      - rtl/khomet_ctrl.sv
-     - clk rst_n code[63:0] kh[7:0] kp1 kb kc kr kg kp2 kd line_start
+     - clk rst_n mode code[63:0] kh[7:0] kh_f[7:0] kp1 kb kc kr kg kp2 kd line_start
 
 Pins of the IP are vdd (3.0 to 3.6 V), vddl (1.08 to 1.32 V), vss, ramp, drain, vs (vdd less 0.2 V, a
 quiet reference), vb (0.8 V), clk (15.625 MHz), rst_n, the codes and the eight lines. Column i's
@@ -86,6 +86,10 @@ the rising edge that starts clock c, and c.5 the falling edge inside it.
      - code.5
      - 257.5
      - hold: TH lifts S, TBH opens the clamp
+   * - kh_f[i]
+     - code.5
+     - 257.5
+     - fine hold of table mode, with kh[i] in staircase mode
    * - kc
      - 303
      - 257
@@ -119,14 +123,24 @@ the rising edge that starts clock c, and c.5 the falling edge inside it.
      - 1
      - marks clock 0 for the staircase source
 
-Codes are loaded on the rising edge at clock 300, so codes presented before it are converted on
-the line that starts 12 clocks later. After reset the counter starts at 291, so the first load
-comes 9 clocks after reset and the first line is a whole one. The reset state is the state of
+Codes are loaded one column a clock, column i on the rising edge at clock 300 + i, so codes
+presented before clock 300 and held until 308 are converted on the line that starts 12 clocks
+later. The mode input is taken with column 0, so a change of mode takes effect at a line boundary
+in every column. After reset the counter starts at 291, so the first load comes 9 clocks after
+reset and the first line is a whole one. The reset state is the state of
 clock 291: TP1, TP2, TB and the line switch open, TR and TD on.
+
+In table mode (mode high) each code k is looked up in a gamma table, n = round(1023 (k/255)^2.2),
+which scripts/gamma_table.py writes into rtl/khomet_gamma_table.sv (``make gamma-table``). The
+coarse step c = n[9:5] sets kh[i] at (3c + 2).5 and the fine step f = n[4:0] sets kh_f[i] at
+(128 + 4f + 3).5, so the last coarse hold (95.5) comes 36 clocks before the first fine hold
+(131.5). Code 52, for example, gives n = 31 with kh at 2.5 and kh_f at 255.5, and code 53 gives
+n = 32 with kh at 5.5 and kh_f at 131.5. The column registers hold 10 bits, and in staircase mode
+they hold the code itself.
 
 Every pair of switches that could fight is break-before-make by at least half a clock (TH and TP1,
 TP2 and TD, TB and TBR, TB and the line switch), and the logic bench checks each of them on every
-clock of two lines and a reset.
+clock of several lines in both modes and three resets.
 
 Staircase
 ---------

@@ -7,7 +7,8 @@ export PLATFORM = ihp-sg13g2
 export KHOMET_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export KHOMET_ROOT := $(abspath $(KHOMET_FLOW)/..)
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(KHOMET_ROOT)/rtl/khomet_clock_gate.sv $(KHOMET_ROOT)/rtl/khomet_ctrl.sv
+export VERILOG_FILES = $(KHOMET_ROOT)/rtl/khomet_clock_gate.sv $(KHOMET_ROOT)/rtl/khomet_gamma_table.sv \
+  $(KHOMET_ROOT)/rtl/khomet_ctrl.sv
 export VERILOG_DEFINES = -D KHOMET_SG13G2_ICG
 export SDC_FILE = $(KHOMET_FLOW)/khomet_ctrl.sdc
 
@@ -33,6 +34,14 @@ export POST_CTS_TCL = $(KHOMET_FLOW)/post_cts.tcl
 # The kit's fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
+
+# CTS sizes the tree's buffers by the core's side. The gamma table more than doubled the core, which
+# took them from buf_4 and buf_8 to buf_8 and buf_16 and doubled the tree's power, so their load
+# limits are derated by 0.02 instead of 0.01. The smaller pair still meets every slew and load
+# limit at the slow corner. CTS_ARGS replaces the flow's own arguments, so it repeats them.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -sink_buffer_max_cap_derate 0.02
 
 # routing
 export FASTROUTE_TCL = $(KHOMET_FLOW)/fastroute.tcl

@@ -97,7 +97,7 @@ def chain_include(levels, start_level):
         text.append(stimuli.spice_pwl(f"vgate{column}", f"gate{column}_src", "0", points))
         text.append(f"rgate{column} gate{column}_src gate{column} 500\n"
                     f"xcore{column} gate{column} vs vb drain t{column} s{column} b{column} x{column} "
-                    f"kp1 kh_b kr_b kc kb kp2_b kd vdd 0 core\n"
+                    f"kp1 kh_b kh_b kr_b kc kb kp2_b kd vdd 0 core\n"
                     f"cx{column} x{column} 0 24f\n"
                     f"xtg{column} x{column} line{column} kg kg_b vdd 0 tgate\n"
                     f"rline{column} line{column} load{column} 2k\n"

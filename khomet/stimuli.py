@@ -16,6 +16,9 @@ ABSOLUTE_TC = 1 / (27 + 273.15)
 CLOCK_EDGE_NS = 0.15
 HISTORY = [255, 0] * 4
 GAMMA_CODES = [0, 36, 73, 109, 146, 182, 219, 255]
+# 52 and 53 straddle the first coarse boundary (n = 31 and 32); 36, 109, 146 and 219 have f > c
+TABLE_CODES = [0, 36, 52, 53, 109, 146, 219, 255]
+TABLE_BOUNDARY = (52, 53)
 # the model's own transistor run keeps clear of conv_gamma's codes, except the endpoints
 MODEL_CODES = [0, 18, 45, 91, 128, 157, 200, 255]
 LINEAR_CODES = [0, 0, 7, 36, 73, 146, 219, 255]
@@ -77,12 +80,88 @@ class Staircase:
     def drain_at(self, celsius):
         return following(self.drain, self.drain_tc, celsius)
 
+    mode = 0
+
+    def fine(self, clock):
+        """ramp_f, which rests at 0 V in the staircase mode so that TM1F stays off."""
+        return 0.0
+
+
+def table_code(code, gamma=2.2):
+    """The controller's gamma table: the 10-bit code n = 32 c + f of an 8-bit pixel code."""
+    return round((timing.TABLE_TOP) * (code / (timing.RAMP_STEPS - 1)) ** gamma)
+
+
+@dataclasses.dataclass(frozen=True)
+class Table:
+    """The table mode's two staircases.
+
+    The coarse one takes 32 steps of 3 clocks over clocks 0 to 95. Before them, while TR still
+    holds T at vs, it climbs the same steps as a lead-in from r0, so that TM1 is close to its
+    steady lag by code 0; the lead-in's charge comes from vs. During the spill it rests on a
+    pedestal above r0, which follows temperature. The
+    fine one rises one step every 4 clocks from clock 0. Its first 32 steps are a lead-in that
+    settles TM1F's lag and keeps the clamp carrying the fine current from the start, and the 32
+    from clock 128 on are counted.
+    """
+
+    r0: float = 0.803
+    pedestal: float = 0.0
+    pedestal_tc: tuple = (ABSOLUTE_TC, 0.0)
+    lead_in: int = 5
+    coarse_step: float = 0.023125
+    fine_r0: float = 0.80
+    fine_step: float = 0.0
+    gamma: float = 2.2
+    mode = 1
+    first_step = 0.0
+    span_tc = (0.0, 0.0)
+    drain = 0.0
+    drain_tc = (0.0, 0.0)
+
+    def step(self, code, celsius=27.0):
+        """The gamma-2.2 level that pixel code `code` stands for, on the coarse staircase's scale."""
+        full_scale = self.coarse_step * timing.COARSE_STEPS
+        return self.base(0) + self.ramp(0) + full_scale * (code / (timing.RAMP_STEPS - 1)) ** self.gamma
+
+    def lead_in_clock(self):
+        return timing.LINE_CLOCKS - timing.COARSE_CLOCKS * self.lead_in
+
+    def base(self, clock):
+        return self.r0
+
+    def ramp(self, clock):
+        """The coarse staircase above its spill level: counted steps from clock 0, the spill level
+        from clock 256, and the lead-in's steps up to code 0."""
+        if clock < timing.RAMP_STEPS:
+            return self.coarse_step * (self.lead_in + min(clock // timing.COARSE_CLOCKS, timing.COARSE_STEPS - 1))
+        if clock < self.lead_in_clock():
+            return 0.0
+        return self.coarse_step * ((clock - self.lead_in_clock()) // timing.COARSE_CLOCKS)
+
+    def pedestal_on(self, clock):
+        return 1 if timing.RAMP_STEPS <= clock < self.lead_in_clock() else 0
+
+    def pedestal_at(self, celsius):
+        return following(self.pedestal, self.pedestal_tc, celsius)
+
+    def fine(self, clock):
+        if clock >= timing.RAMP_STEPS:
+            return self.fine_r0
+        return self.fine_r0 + self.fine_step * (clock // timing.FINE_CLOCKS + 1)
+
 
 # attempt 4: the lag law's best design at -20, 27 and 85 C over the three processes at each,
 # with tc1 and tc2 through the three (make lag, Gamma conversion attempts)
 GAMMA = Staircase(gamma=2.2, pedestal=0.1675, pedestal_tc=(2.89868e-3, 1.13467e-6), span=0.6464,
                   span_tc=(-7.03657e-4, 7.57922e-6), drain=2.462, drain_tc=(2.21505e-3, -6.19414e-6))
 LINEAR = Staircase(gamma=1.0, pedestal=0.046, pedestal_tc=(6.2e-3, 0.0), span=0.74)
+
+# coarse steps of 23.1 mV keep the linear staircase's span from n = 0 to 1023; the fine step is
+# 0.3758 of it, C_S over 32 C_SF from the fine_step bench at tt, so that 31 fine steps meter 31/32
+# of a coarse step's charge. The pedestal is -10, 35 and 80 mV at -20, 27 and 85 C (note Start
+# of the coarse branch).
+TABLE = Table(pedestal=0.035, pedestal_tc=(2.5033e-2, -4.9407e-5), coarse_step=0.023125, fine_step=0.008690)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -192,6 +271,12 @@ def include_text(name, stimulus):
     text.append("* line moved 1.5 mV with its neighbours' codes, through 100 Ohm 0.16 mV")
     text.append(f"rdrain drain_src 0 {DRAIN_OHM:g} {resistor_tc(stair.drain_tc)}")
     text.append("vdrain drain drain_src 0")
+    if stair.mode:
+        text.append(spice_pwl("vramp_f", "ramp_f_src", "0", staircase_points(stimulus, stair.fine)))
+        text.append("vmode mode_src 0 {vddl}")
+    else:
+        text.append("vramp_f ramp_f_src 0 0")
+        text.append("vmode mode_src 0 0")
     return "\n".join(text) + "\n"
 
 
@@ -203,6 +288,20 @@ _LEVELS = {"t_level": (1, 292, 40.0), "t_b_before": (1, 258, 60.0), "t_b_after":
 _POWER = {"t_power_from": (1, 0, 0.0), "t_power_to": (2, 0, 0.0)}
 HOLD_PAUSES = ((0, 256, 22000.0), (0, 293, 18000.0))
 
+
+
+def table_marks(codes):
+    """Each column's coarse hold and the end of the fine lead-in, where B sits at the clamp's
+    level for the fine current alone, and the table mode's own ends of two readings."""
+    marks = {f"t_coarse{column}": (1, timing.coarse_hold_clock(table_code(code)), timing.CLOCK_NS / 2)
+             for column, code in enumerate(codes)}
+    marks["t_fine_level"] = (1, timing.FINE_FIRST_CLOCK - 1, 60.0)
+    # TM1's margin up to the last coarse hold, and code 0's sample from its fine hold on
+    marks["t_ramp_to"] = (1, timing.coarse_hold_clock(timing.TABLE_TOP), 30.0)
+    marks["t_b_held_from"] = (1, timing.fine_hold_clock(0) + 1, 0.0)
+    return marks
+
+
 # staircases of the lag law's one-column benches: the first cut's span, R0 and pedestal law
 LAG_LINEAR_60 = Staircase(gamma=1.0, pedestal=0.06)
 LAG_LINEAR_0 = Staircase(gamma=1.0, pedestal=0.0)
@@ -213,6 +312,7 @@ LAG_END = (0, 256)
 STIMULI = {
     "conv_gamma": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (1, 293), _LEVELS),
     "conv_linear": Stimulus(LINEAR, (HISTORY, LINEAR_CODES), (1, 293), _LEVELS),
+    "conv_table": Stimulus(TABLE, (HISTORY, TABLE_CODES), (1, 293), {**_LEVELS, **table_marks(TABLE_CODES)}),
     "power": Stimulus(GAMMA, (HISTORY, GAMMA_CODES), (2, 1), _POWER),
     "model_gamma": Stimulus(GAMMA, (MODEL_CODES,), (0, 293), {"t_level": (0, 292, 40.0)}),
     "crosstalk": Stimulus(GAMMA, (QUIET, QUIET, BUSY), (2, 293), {"t_quiet": (1, 292, 40.0), "t_busy": (2, 292, 40.0)}),

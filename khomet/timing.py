@@ -7,6 +7,22 @@ LINE_CLOCKS = 312
 RAMP_STEPS = 256
 RESET_CLOCK = 291
 
+# table mode: coarse holds at the end of 3-clock steps over clocks 0 to 95, fine holds at the end
+# of 4-clock steps over clocks 128 to 255
+TABLE_TOP = 1023
+COARSE_STEPS = 32
+COARSE_CLOCKS = 3
+FINE_CLOCKS = 4
+FINE_FIRST_CLOCK = 128
+
+
+def coarse_hold_clock(n):
+    return COARSE_CLOCKS * (n // COARSE_STEPS) + COARSE_CLOCKS - 1
+
+
+def fine_hold_clock(n):
+    return FINE_FIRST_CLOCK + FINE_CLOCKS * (n % COARSE_STEPS) + FINE_CLOCKS - 1
+
 # bench clock: first rising edge at 32 ns, reset released in the low phase before the third edge
 FIRST_EDGE_NS = 32.0
 RESET_RELEASE_NS = 144.0

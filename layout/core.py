@@ -33,7 +33,7 @@ ROW = [
     ("ptap", "vss"),
     ("TB", "vss", "kb", "b"),
     ("TBR", "b", "kc", "n"),
-    ("TBH", "n", "kh_b", "m"),
+    ("TBH", "n", "kh_f_b", "m"),
     ("TD", "d", "kd", "vss"),
     ("ptap", "vss"),
     ("well", "vdd"),
@@ -51,10 +51,10 @@ ROW = [
 
 # Bus tracks on Metal2, north first; ports run to the west edge and carry their labels.
 # T, S and B each have a quiet track on both sides, because S jumps to vdd at the hold.
-PORTS = ["ramp", "vs", "vb", "t", "s", "b", "x", "kp1", "kh_b", "kr_b", "kc", "kb", "kp2_b", "kd",
+PORTS = ["ramp", "vs", "vb", "t", "s", "b", "x", "kp1", "kh_b", "kh_f_b", "kr_b", "kc", "kb", "kp2_b", "kd",
          "vdd", "vss", "dr"]
 TRACKS = ["t", "vss", "s", "vdd", "b", "vb", "dr", "x", "d", "m", "n", "ramp", "vs", "kp1", "kh_b",
-          "kr_b", "kc", "kb", "kp2_b", "kd"]
+          "kh_f_b", "kr_b", "kc", "kb", "kp2_b", "kd"]
 
 # layers
 ACTIV, GATPOLY, NWELL, TGO = (1, 0), (5, 0), (31, 0), (44, 0)

@@ -10,13 +10,17 @@ module khomet_power_tb;
   reg rst_n;
   reg [63:0] code = {8'd255, 8'd219, 8'd182, 8'd146, 8'd109, 8'd73, 8'd36, 8'd0};
   wire [7:0] kh;
+  wire [7:0] kh_f;
   wire kp1, kb, kc, kr, kg, kp2, kd, line_start;
 
+  // the power row is judged in staircase mode
   khomet_ctrl dut (
       .clk(clk),
       .rst_n(rst_n),
+      .mode(1'b0),
       .code(code),
       .kh(kh),
+      .kh_f(kh_f),
       .kp1(kp1),
       .kb(kb),
       .kc(kc),

@@ -21,8 +21,8 @@ TOOLS = sorted(set(flow.TOOLS + ["sta"]))
 
 # output loads outside the block, pF
 # a level shifter's input takes 14.4 fF over a 1.2 V edge at tt (XN1's gate and the kit inverter);
-# each kh runs half the eight-column group on average (160 um of Metal2 at 0.2 fF/um), and the
-# shared phases one column pitch to their shifters beside the controller
+# each kh and kh_f runs half the eight-column group on average (160 um of Metal2 at 0.2 fF/um),
+# and the shared phases one column pitch to their shifters beside the controller
 SHIFTER_INPUT_PF = 0.0144
 KH_LOAD_PF = SHIFTER_INPUT_PF + 0.032
 PHASE_LOAD_PF = SHIFTER_INPUT_PF + 0.016

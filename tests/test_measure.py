@@ -348,3 +348,81 @@ def test_clock_stops_for_a_pause():
     edges = rises(stimuli.clock_points(stimulus))
     gaps = [later - earlier for earlier, later in zip(edges, edges[1:]) if later - earlier > 64.0 + 1e-6]
     assert gaps == pytest.approx([64.0 + 22000.0, 64.0 + 18000.0])
+
+
+# table mode
+
+def table_log(line, kicked, settled):
+    rows = [f"b_kick{column} = {value!r}" for column, value in enumerate(kicked)]
+    rows += [f"b_fine{column} = {value!r}" for column, value in enumerate(settled)]
+    return conversion_log(line) + "\n".join(rows) + "\n"
+
+
+def table_line():
+    stair = stimuli.STIMULI["conv_table"].stair
+    return [0.9 + 2.25 * (stair.step(code) - stair.step(0)) for code in stimuli.TABLE_CODES]
+
+
+def test_table_levels_on_a_gamma_transfer(tmp_path, capsys):
+    line = table_line()
+    line[stimuli.TABLE_CODES.index(109)] -= 0.003
+    kicked = [0.20 + 0.01 * column for column in range(8)]
+    settled = [value + 0.030 for value in kicked]
+    settled[5] = kicked[5] + 0.012
+    assert levels.main(["conv_table", str(write(tmp_path, table_log(line, kicked, settled)))]) == 0
+    out = capsys.readouterr().out
+    assert "table_err_mv = 3.000" in out
+    step = (line[3] - line[2]) * 1e3
+    assert f"codes_52_53_step_mv = {step:.3f}" in out and step > 0
+    assert "kick_margin_mv = 12.00" in out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kick_margin_takes_the_least_in_both_orders(order):
+    kicked, settled = [0.30, 0.25, 0.28][::order], [0.35, 0.27, 0.33][::order]
+    assert levels.kick_margin(kicked, settled) == pytest.approx(0.02)
+
+
+def test_kick_margin_is_negative_when_b_is_kicked_above_the_fine_level():
+    assert levels.kick_margin([0.31], [0.30]) == pytest.approx(-0.01)
+    with pytest.raises(measure.MeasureError):
+        levels.kick_margin([0.3, 0.2], [0.31])
+
+
+def test_boundary_step_keeps_its_sign():
+    points = [(0, 0.9), (52, 1.00), (53, 0.999), (255, 2.5)]
+    assert levels.boundary_step(points, 52, 53) == pytest.approx(-0.001)
+    with pytest.raises(measure.MeasureError):
+        levels.boundary_step(points, 52, 54)
+
+
+def test_table_levels_refuse_a_missing_kick_reading(tmp_path):
+    text = table_log(table_line(), [0.2] * 8, [0.25] * 8).replace("b_kick4 =", "b_kik4 =")
+    assert levels.main(["conv_table", str(write(tmp_path, text))]) == 1
+
+
+def test_gamma_table_and_hold_clocks():
+    assert [stimuli.table_code(code) for code in (0, 52, 53, 255)] == [0, 31, 32, 1023]
+    assert (timing.coarse_hold_clock(31), timing.fine_hold_clock(31)) == (2, 255)
+    assert (timing.coarse_hold_clock(32), timing.fine_hold_clock(32)) == (5, 131)
+    assert (timing.coarse_hold_clock(1023), timing.fine_hold_clock(1023)) == (95, 255)
+
+
+def test_table_staircases():
+    table = stimuli.Table(r0=0.8, pedestal=0.02, pedestal_tc=(0.0, 0.0), lead_in=5, coarse_step=0.02,
+                          fine_r0=0.7, fine_step=0.005)
+    coarse = [table.base(clock) + table.ramp(clock) + table.pedestal * table.pedestal_on(clock)
+              for clock in (0, 2, 3, 95, 96, 255, 256, 296, 297, 299, 300, 309, 311)]
+    assert coarse == pytest.approx([0.9, 0.9, 0.92, 0.9 + 31 * 0.02, 0.9 + 31 * 0.02, 0.9 + 31 * 0.02,
+                                    0.82, 0.82, 0.8, 0.8, 0.82, 0.88, 0.88])
+    assert table.step(0) == pytest.approx(0.9) and table.step(255) == pytest.approx(0.9 + 32 * 0.02)
+    assert [table.fine(clock) for clock in (0, 3, 4, 127, 128, 255, 256)] == pytest.approx(
+        [0.705, 0.705, 0.71, 0.7 + 32 * 0.005, 0.7 + 33 * 0.005, 0.7 + 64 * 0.005, 0.7])
+    assert stimuli.GAMMA.fine(100) == 0.0 and stimuli.GAMMA.mode == 0 and table.mode == 1
+
+
+def test_table_stimulus_drives_ramp_f_and_the_mode():
+    text = stimuli.include_text("conv_table", stimuli.STIMULI["conv_table"])
+    assert "vmode mode_src 0 {vddl}" in text and "vramp_f ramp_f_src 0 PWL(" in text
+    staircase = stimuli.include_text("conv_gamma", stimuli.STIMULI["conv_gamma"])
+    assert "vmode mode_src 0 0" in staircase and "vramp_f ramp_f_src 0 0" in staircase

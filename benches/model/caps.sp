@@ -12,7 +12,7 @@ vd_node d 0 dc 0.5 ac 0
 vx_node x 0 dc 1.1 ac 0
 
 * switches open, TD on as during the ramp
-xcore ramp vs vb d t s b x 0 vdd vdd 0 0 vdd vdd vdd 0 core
+xcore ramp vs vb d t s b x 0 vdd vdd vdd 0 0 vdd vdd vdd 0 core
 
 * charge per volt at 1 MHz, one node at a time
 .control

@@ -18,8 +18,8 @@ rkb kb_src kb 100
 rkc kc_src kc 100
 
 * B to ground, then on the clamp, with X pinned
-xgamma ramp_gamma vs vb drain_gamma t_gamma s_gamma b_gamma x_gamma kp1 vdd kr_b kc kb vdd vdd vdd 0 core
-xlinear ramp_linear vs vb drain_linear t_linear s_linear b_linear x_linear kp1 vdd kr_b kc kb vdd vdd vdd 0 core
+xgamma ramp_gamma vs vb drain_gamma t_gamma s_gamma b_gamma x_gamma kp1 vdd vdd kr_b kc kb vdd vdd vdd 0 core
+xlinear ramp_linear vs vb drain_linear t_linear s_linear b_linear x_linear kp1 vdd vdd kr_b kc kb vdd vdd vdd 0 core
 .ic v(s_gamma)={vdd} v(s_linear)={vdd}
 
 .include spill_stimulus.inc

@@ -9,10 +9,11 @@
 module khomet_ctrl_tb;
   // edge table in half clocks of a line: h = 2c is the rising edge that starts
   // clock c, h = 2c + 1 the falling edge inside it. An output is high for on <= h < off (around
-  // the line when on > off). kh's window starts at 2*code + 1 in each column.
+  // the line when on > off). In staircase mode kh and kh_f open at 2*code + 1. In table mode the
+  // code's level n = 32c + f opens kh at 2*(3c + 2) + 1 and kh_f at 2*(128 + 4f + 3) + 1.
   localparam int LINE = 312;
   localparam int RESET_CLOCK = 291;  // clock held while rst_n is low
-  localparam int LOAD_CLOCK = 300;  // codes are taken at the rising edge that starts this clock
+  localparam int LOAD_CLOCK = 300;  // column i loads at the rising edge that starts 300 + i
   localparam realtime HALF = 32.0;  // ns, half of the 64 ns clock
   localparam realtime SAMPLE = 16.0;  // ns after each edge
 
@@ -29,21 +30,26 @@ module khomet_ctrl_tb;
   // Observed vector, same order as the cosim wrapper's output.
   localparam int B_KP1 = 8, B_KB = 9, B_KC = 10, B_KR = 11, B_KG = 12, B_KP2 = 13, B_KD = 14;
   localparam int B_LS = 15;
-  localparam int NOBS = 16;
+  localparam int B_KH_F = 16;
+  localparam int NOBS = 24;
   // reset state, kr and kd high
   localparam logic [NOBS-1:0] RESET_STATE = (1 << B_KR) | (1 << B_KD);
 
   logic        clk = 1'b0;
   logic        rst_n;  // asserted at time 0 by the stimulus, with a nonblocking assignment
+  logic        mode = 1'b0;
   logic [63:0] code = '0;
   logic [ 7:0] kh;
+  logic [ 7:0] kh_f;
   logic kp1, kb, kc, kr, kg, kp2, kd, line_start;
 
   khomet_ctrl dut (
       .clk(clk),
       .rst_n(rst_n),
+      .mode(mode),
       .code(code),
       .kh(kh),
+      .kh_f(kh_f),
       .kp1(kp1),
       .kb(kb),
       .kc(kc),
@@ -55,12 +61,14 @@ module khomet_ctrl_tb;
   );
 
   logic [NOBS-1:0] obs;
-  assign obs = {line_start, kd, kp2, kg, kr, kc, kb, kp1, kh};
+  assign obs = {kh_f, line_start, kd, kp2, kg, kr, kc, kb, kp1, kh};
 
   // Model state, updated by the clock process before it moves clk, and by the reset tasks.
   int          clock_no = RESET_CLOCK;  // clock of the line now running
   int          line_no = -1;  // lines started since time 0
-  logic [63:0] model_code = '0;  // what the code registers should hold
+  logic        model_mode = 1'b0;  // mode taken at the first load clock
+  int          kh_on[8];  // half clock that opens each column's kh
+  int          kh_f_on[8];  // and its kh_f
   realtime     last_clk_t = -1.0;  // time of the last clock edge
   realtime     last_rst_t = -1.0;  // time of the last rst_n change
   realtime     rst_fall_t = -1.0;  // time of the last reset assertion
@@ -71,6 +79,10 @@ module khomet_ctrl_tb;
   int reset_overlaps = 0;  // pairs switched at one instant by an asynchronous reset (not judged)
   int rises[NOBS];
   int falls[NOBS];
+  int staircase_loads = 0;  // columns loaded in each mode, and table loads by coarse and fine step
+  int table_loads = 0;
+  int fine_above_coarse = 0;
+  int coarse_above_fine = 0;
 
   // verilator lint_off UNUSEDSIGNAL
   function automatic string name_of(int b);
@@ -90,9 +102,17 @@ module khomet_ctrl_tb;
         "kg",
         "kp2",
         "kd",
-        "line_start"
+        "line_start",
+        "kh_f[0]",
+        "kh_f[1]",
+        "kh_f[2]",
+        "kh_f[3]",
+        "kh_f[4]",
+        "kh_f[5]",
+        "kh_f[6]",
+        "kh_f[7]"
     };
-    return names[b[3:0]];
+    return names[b[4:0]];
   endfunction
   // verilator lint_on UNUSEDSIGNAL
 
@@ -109,9 +129,36 @@ module khomet_ctrl_tb;
     return (h >= on) || (h < off);
   endfunction
 
-  function automatic logic [NOBS-1:0] expected(int h, logic [63:0] codes);
+  // The gamma level of a code, from the curve itself and not from the controller's table.
+  function automatic int gamma_level(int k);
+    return int'($floor(1023.0 * ((k / 255.0) ** 2.2) + 0.5));
+  endfunction
+
+  // One column's load: its hold half clocks for the next line.
+  task automatic load_column(logic [2:0] i, int k);
+    int n, coarse, fine;
+    if (!model_mode) begin
+      kh_on[i] = 2 * k + 1;
+      kh_f_on[i] = 2 * k + 1;
+      staircase_loads++;
+    end else begin
+      n = gamma_level(k);
+      coarse = n / 32;
+      fine = n % 32;
+      kh_on[i] = 2 * (3 * coarse + 2) + 1;
+      kh_f_on[i] = 2 * (128 + 4 * fine + 3) + 1;
+      table_loads++;
+      if (fine > coarse) fine_above_coarse++;
+      if (coarse > fine) coarse_above_fine++;
+    end
+  endtask
+
+  function automatic logic [NOBS-1:0] expected(int h);
     logic [NOBS-1:0] e;
-    for (int i = 0; i < 8; i++) e[i] = in_window(h, 2 * int'(codes[8*i+:8]) + 1, KH_OFF);
+    for (int i = 0; i < 8; i++) begin
+      e[i] = in_window(h, kh_on[i], KH_OFF);
+      e[B_KH_F+i] = in_window(h, kh_f_on[i], KH_OFF);
+    end
     e[B_KP1] = in_window(h, KP1_ON, KP1_OFF);
     e[B_KB]  = in_window(h, KB_ON, KB_OFF);
     e[B_KC]  = in_window(h, KC_ON, KC_OFF);
@@ -130,7 +177,9 @@ module khomet_ctrl_tb;
       if (rst_n) begin
         clock_no = (clock_no == LINE - 1) ? 0 : clock_no + 1;
         if (clock_no == 0) line_no++;
-        if (clock_no == LOAD_CLOCK) model_code = code;
+        if (clock_no == LOAD_CLOCK) model_mode = mode;
+        if (clock_no >= LOAD_CLOCK && clock_no < LOAD_CLOCK + 8)
+          load_column(3'(clock_no - LOAD_CLOCK), int'(code[8*(clock_no-LOAD_CLOCK)+:8]));
       end
       last_clk_t = $realtime;
       clk = 1'b1;
@@ -152,7 +201,7 @@ module khomet_ctrl_tb;
   end
 
   // Pairs that must never be on together, with half a clock at least between one's fall and the
-  // other's rise. kh[i] with kp1 also makes kh fall before kp1 rises.
+  // other's rise. kh[i] and kh_f[i] with kp1 also make the holds fall before kp1 rises.
   task automatic check_pair(int a, int b);
     // a has just risen: b must be low and must have fallen at least half a clock ago.
     if ($realtime == rst_fall_t) begin
@@ -181,8 +230,12 @@ module khomet_ctrl_tb;
     end
     for (int b = 0; b < NOBS; b++) begin
       if (obs[b] === 1'b1 && obs_last[b] === 1'b0) begin
-        if (b < 8) check_pair(b, B_KP1);
-        if (b == B_KP1) for (int i = 0; i < 8; i++) check_pair(B_KP1, i);
+        if (b < 8 || b >= B_KH_F) check_pair(b, B_KP1);
+        if (b == B_KP1)
+          for (int i = 0; i < 8; i++) begin
+            check_pair(B_KP1, i);
+            check_pair(B_KP1, B_KH_F + i);
+          end
         if (b == B_KP2) check_pair(B_KP2, B_KD);
         if (b == B_KD) check_pair(B_KD, B_KP2);
         if (b == B_KB) begin
@@ -205,7 +258,7 @@ module khomet_ctrl_tb;
     logic [NOBS-1:0] e;
     int h;
     h = 2 * clock_no + (clk ? 0 : 1);
-    e = rst_n ? expected(h, model_code) : RESET_STATE;
+    e = rst_n ? expected(h) : RESET_STATE;
     for (int b = 0; b < NOBS; b++) begin
       int unsigned n;
       checks++;
@@ -263,7 +316,11 @@ module khomet_ctrl_tb;
     rst_fall_t = $realtime;
     rst_n = 1'b0;
     clock_no = RESET_CLOCK;
-    model_code = '0;
+    model_mode = 1'b0;
+    for (int i = 0; i < 8; i++) begin
+      kh_on[i] = 1;
+      kh_f_on[i] = 1;
+    end
   endtask
 
   task automatic release_reset();
@@ -274,13 +331,15 @@ module khomet_ctrl_tb;
   int lines_after;
 
   initial begin
-    logic [63:0] set_a, set_b, set_c, set_d, set_e, set_f;
+    logic [63:0] set_a, set_b, set_c, set_d, set_e, set_f, set_g, set_h;
     set_a = pack(0, 255, 17, 17, 17, 128, 254, 1);  // ends, and three equal codes
     set_b = pack(255, 255, 255, 255, 0, 0, 0, 0);  // two groups of four equal codes
-    set_c = random_codes();
-    set_d = pack(0, 36, 73, 109, 146, 182, 219, 255);
-    set_e = pack(128, 128, 128, 128, 128, 128, 128, 128);
+    set_c = pack(0, 52, 53, 255, 60, 100, 200, 16);  // first coarse boundary, fine above coarse
+    set_d = random_codes();
+    set_e = pack(0, 36, 73, 109, 146, 182, 219, 255);
     set_f = random_codes();
+    set_g = pack(53, 52, 255, 0, 128, 17, 1, 254);
+    set_h = random_codes();
 
     // Reset from time 0 for five clocks, then release in the high half of a clock.
     rst_n <= 1'b0;
@@ -288,45 +347,62 @@ module khomet_ctrl_tb;
     repeat (5) @(posedge clk);
     #20 release_reset();
 
-    // Line 0 uses set_a. Set_b arrives mid-line and must wait for the load edge.
+    // Line 0 in staircase mode on set_a. Set_b arrives mid-line and waits for the load clocks.
     at_clock(100, 24);
     code = set_b;
-    // Set_c arrives 8 ns before the load edge at 300 (line 2); set_d 20 ns after it (line 3).
+    // Table mode and set_c arrive 8 ns before the first load edge of line 1.
+    at_clock(0, 1);
     at_clock(299, 56);
     code = set_c;
-    at_clock(299, 56);
-    code = set_c;
-    at_clock(300, 20);
+    mode = 1'b1;
+    // Set_d arrives 20 ns after the edge that loads column 3, so line 2 has it in columns 4 to 7.
+    at_clock(303, 20);
     code = set_d;
-    // Reset in mid-line during line 3, while kh and kc are on, for three clocks.
+    // Staircase mode arrives after the first load edge of line 2, so line 3 stays in table mode in
+    // every column.
+    at_clock(0, 1);
+    at_clock(200, 10);
+    code = set_e;
+    at_clock(302, 20);
+    mode = 1'b0;
+    // Line 4 in staircase mode on set_f, with a reset in mid-line while kh and kc are on.
+    at_clock(250, 10);
+    code = set_f;
     at_clock(0, 1);
     at_clock(150, 8);
     assert_reset();
+    mode = 1'b1;
+    code = set_g;
     repeat (3) @(posedge clk);
     #40 release_reset();
-    // The first line after it takes set_e.
-    at_clock(295, 40);
-    code = set_e;
-    // One whole line, then a reset while kp2 is on and kd off (they swap at the reset instant).
+    // The first line after it runs in table mode, with a reset while kp2 is on and kd off (they
+    // swap at the reset instant). Then two lines in table mode and two in staircase mode.
     at_clock(0, 1);
     at_clock(260, 5);
     assert_reset();
     repeat (2) @(posedge clk);
     #44 release_reset();
-    code = set_f;
-    // Two whole lines after it.
+    code = set_d;
     lines_after = line_no;
-    while (line_no < lines_after + 3) @(posedge clk);
+    while (line_no < lines_after + 2) @(posedge clk);
+    at_clock(250, 10);
+    code = set_h;
+    mode = 1'b0;
+    while (line_no < lines_after + 4) @(posedge clk);
     at_clock(2, 0);
 
     // Guards against a bench that checks nothing.
     if (checks < 20000) fail($sformatf("only %0d checks made", checks));
+    if (staircase_loads < 16 || table_loads < 16 || fine_above_coarse < 4 || coarse_above_fine < 4)
+      fail($sformatf("loads: %0d staircase, %0d table (%0d fine above coarse, %0d below)",
+                     staircase_loads, table_loads, fine_above_coarse, coarse_above_fine));
     for (int b = 0; b < NOBS; b++)
       if (rises[b] < 2 || falls[b] < 2)
         fail($sformatf("%s rose %0d and fell %0d times; the bench expected more", name_of(b),
                        rises[b], falls[b]));
     $display("TB_INFO lines=%0d kh0_rises=%0d reset_overlaps=%0d", line_no, rises[0],
              reset_overlaps);
+    $display("TB_INFO staircase_loads=%0d table_loads=%0d", staircase_loads, table_loads);
     $display("TB_RESULT failures=%0d checks=%0d", failures, checks);
     $finish;
   end

@@ -6,28 +6,51 @@ module khomet_reset_tb;
   localparam int RESET_CLOCKS = 4;
   localparam int RUN_CLOCKS = RESET_CLOCKS + 20 + 2 * LINE + LINE / 2;
 
+  localparam int OUTPUTS = 24;
+
   logic        clk = 1'b0;
   logic        rst_n;  // X until the assertion at time 0 below
   logic [63:0] code = {8'd255, 8'd219, 8'd182, 8'd146, 8'd109, 8'd73, 8'd36, 8'd0};
-  logic [ 7:0] kh;
-  logic kp1, kb, kc, kr, kg, kp2, kd, line_start;
 
-  khomet_ctrl dut (
+  // one controller in each mode, both from power-up
+  wire [OUTPUTS-1:0] outs_staircase;
+  wire [OUTPUTS-1:0] outs_table;
+
+  khomet_ctrl dut_staircase (
       .clk(clk),
       .rst_n(rst_n),
+      .mode(1'b0),
       .code(code),
-      .kh(kh),
-      .kp1(kp1),
-      .kb(kb),
-      .kc(kc),
-      .kr(kr),
-      .kg(kg),
-      .kp2(kp2),
-      .kd(kd),
-      .line_start(line_start)
+      .kh(outs_staircase[7:0]),
+      .kh_f(outs_staircase[23:16]),
+      .kp1(outs_staircase[8]),
+      .kb(outs_staircase[9]),
+      .kc(outs_staircase[10]),
+      .kr(outs_staircase[11]),
+      .kg(outs_staircase[12]),
+      .kp2(outs_staircase[13]),
+      .kd(outs_staircase[14]),
+      .line_start(outs_staircase[15])
   );
 
-  wire [15:0] outs = {line_start, kd, kp2, kg, kr, kc, kb, kp1, kh};
+  khomet_ctrl dut_table (
+      .clk(clk),
+      .rst_n(rst_n),
+      .mode(1'b1),
+      .code(code),
+      .kh(outs_table[7:0]),
+      .kh_f(outs_table[23:16]),
+      .kp1(outs_table[8]),
+      .kb(outs_table[9]),
+      .kc(outs_table[10]),
+      .kr(outs_table[11]),
+      .kg(outs_table[12]),
+      .kp2(outs_table[13]),
+      .kd(outs_table[14]),
+      .line_start(outs_table[15])
+  );
+
+  wire [2*OUTPUTS-1:0] outs = {outs_table, outs_staircase};
 
   integer unknowns = 0;
   integer samples = 0;
@@ -35,13 +58,14 @@ module khomet_reset_tb;
 
   task automatic sample_outputs;
     integer b;
-    for (b = 0; b < 16; b = b + 1) begin
+    for (b = 0; b < 2 * OUTPUTS; b = b + 1) begin
       samples = samples + 1;
       if (outs[b] === 1'bx || outs[b] === 1'bz) begin
         unknowns = unknowns + 1;
         if (reported < 20) begin
           reported = reported + 1;
-          $display("UNKNOWN t=%0t output bit %0d is %b (rst_n=%b)", $time, b, outs[b], rst_n);
+          $display("UNKNOWN t=%0t %s mode, output bit %0d is %b (rst_n=%b)", $time,
+                   b < OUTPUTS ? "staircase" : "table", b % OUTPUTS, outs[b], rst_n);
         end
       end
     end

@@ -128,9 +128,10 @@ CORNER=fast_hot`. Benches: conv_gamma, conv_linear, crosstalk, hold, thresh, pow
 `make logic` runs the logic bench and `make gatesim` the logic benches on the synthesised
 netlist. `make flow` takes the controller through the stock OpenROAD flow with the project's
 flow/config.mk and SDC, times the routed layout at the slow and fast corners, and runs the logic
-benches on the routed netlist, in about two and a half minutes. `make stimuli` rewrites the
-committed bench stimuli in benches/stimuli/ from khomet/stimuli.py, and `make layout-png` redraws
-doc/images/core_layout.png from the GDS.
+benches on the routed netlist, in about four and a half minutes. `make stimuli` rewrites the
+committed bench stimuli in benches/stimuli/ from khomet/stimuli.py, `make gamma-table` rewrites
+the controller's committed gamma table, rtl/khomet_gamma_table.sv, from scripts/gamma_table.py, and
+`make layout-png` redraws doc/images/core_layout.png from the GDS.
 `make plots` draws the datasheet's other plots into doc/images/ with scripts/plots.py. The
 transfer and the INL and DNL plots take the error model's records in doc/records/ and the spec
 folder of a whole sign-off (PLOT_RECORDS and PLOT_SPEC), and print the runs they come from:
