@@ -27,7 +27,7 @@ CORE_GDS  := $(BUILD_DIR)/layout/core.gds
 CORE_BLOCKS := circuits/th_inv.sp circuits/cap_array.sp circuits/ref_gen.sp circuits/out_pmos.sp
 STIMULI   := $(wildcard benches/stimuli/*)
 
-BENCHES := conv_gamma conv_linear hold thresh power ls_flip tgate_ron
+BENCHES := conv_gamma conv_linear conv_table fine_step crosstalk hold thresh power ls_flip tgate_ron
 VENV := $(BUILD_DIR)/venv
 
 # the datasheet plots read the model's records, the spec folder of a whole sign-off and one conv_gamma run at tt

@@ -171,3 +171,12 @@ them at code 109 and 85 C. Four pairings miss the gamma row's 12.5 mV as fast_ho
 are listed with the row on signoff/pending. The spread is the limit of a staircase that follows
 temperature alone (Gamma conversion attempts, Attempt 4). The passives crossings were not run
 on the gamma staircase.
+
+Table mode
+----------
+
+The table mode's coarse branch is the staircase mode's chain, so its crossing at ff, 85 C and
+vdd 3.0 V, where TM1 and TM2 have the least headroom, is the project's row table_crossing and runs
+in CI. Its pedestal was fitted at the three corners, and the table mode has not been run yet at
+the pairings of process and temperature that they leave out, at the level shifter's crossing or
+at the passives crossings; signoff/pending lists that as table_corners.

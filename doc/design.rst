@@ -38,32 +38,36 @@ Blocks
      - t b s d vss
    * - reference and clamp (TMR, TBH, TBR, TB)
      - circuits/ref_gen.sp
-     - b vb kc kh_b kb vdd vss
+     - b vb kc kh_f_b kb vdd vss
    * - output stage (TP2, TM2, TD)
      - circuits/out_pmos.sp
      - b x kp2_b kd vdd vss
    * - drawn core: track-and-hold, array, reference and output stage
      - circuits/core.sp
-     - ramp vs vb t s b x kp1 kh_b kr_b kc kb kp2_b kd vdd vss
+     - ramp vs vb dr t s b x kp1 kh_b kh_f_b kr_b kc kb kp2_b kd vdd vss
+   * - fine branch of the table mode (TM1F, CMF, TP1F, THF), schematic beside the core
+     - circuits/th_fine.sp
+     - ramp_f t s_f kp1 kh_f_b vdd vss
    * - line switch
      - circuits/tgate.sp
      - x line kg kg_b vdd vss
    * - level shifter, 1.2 V to 3.3 V
      - circuits/ls.sp
      - in out out_b vddl vdd vss
-   * - one column
+   * - one column, with its two hold shifters
      - circuits/channel.sp
-     - ramp vs vb drain line kh_in kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd vss
+     - ramp ramp_f vs vb drain line kh_in kh_f_in kp1 kr_b kc kb kg kg_b kp2_b kd vddl vdd vss
    * - eight columns and seven shared phase shifters
      - circuits/khomet.sp
-     - ramp vs vb drain line0..7 kh_in0..7 kp1_in kb_in kc_in kr_in kg_in kp2_in kd_in vddl vdd vss
+     - ramp ramp_f vs vb drain line0..7 kh_in0..7 kh_f_in0..7 kp1_in kb_in kc_in kr_in kg_in kp2_in
+       kd_in vddl vdd vss
    * - controller
      - rtl/khomet_ctrl.sv
      - clk rst_n mode code[63:0] kh[7:0] kh_f[7:0] kp1 kb kc kr kg kp2 kd line_start
 
-Pins of the IP are vdd (3.0 to 3.6 V), vddl (1.08 to 1.32 V), vss, ramp, drain, vs (vdd less 0.2 V, a
-quiet reference), vb (0.8 V), clk (15.625 MHz), rst_n, the codes and the eight lines. Column i's
-code is code[8i+7:8i].
+Pins of the IP are vdd (3.0 to 3.6 V), vddl (1.08 to 1.32 V), vss, ramp, ramp_f (0 V in the
+staircase mode), drain, vs (vdd less 0.2 V, a quiet reference), vb (0.8 V), clk (15.625 MHz),
+rst_n, mode, the codes and the eight lines. Column i's code is code[8i+7:8i].
 
 Timing
 ------
@@ -200,3 +204,56 @@ kp1 holds S at ground. The charge it pulls from S during the ramp is metered fro
 it is part of the sample (Gamma conversion attempts, section Attempt 3). Its value follows
 temperature as the table gives. The staircase, drain, clock, vs and vb reach the circuit
 through source impedances with real edges.
+
+Table mode
+----------
+
+In the staircase mode the gamma error is TM1's lag, which follows the logarithm of the
+staircase's slope and so changes along a gamma staircase (Gamma conversion attempts). The table
+mode takes the gamma curve from the controller's table instead and converts linearly, where the
+lag is an offset. It is the charge-summing conversion of "Charge-metering sampling circuits and
+their applications" (section Applications: Linear charge-summing DAC), segmented into a coarse
+and a fine branch that meter one after the other from the same T, while CO sums their charge and
+B stays clamped.
+
+The coarse branch is the staircase mode's chain on a coarse staircase of 32 steps of 23.1 mV,
+3 clocks each over clocks 0 to 95. The fine branch, th_fine, meters from T through TM1F (a copy of
+TM1) into CMF, one 0.5 pF unit, on ramp_f, which rises one fine step of 8.69 mV every 4 clocks
+from clock 0. Its first 32 steps are a lead-in that settles TM1F's lag and keeps the clamp
+carrying the fine current from the start, and the 32 from clock 128 on are counted. The
+controller holds coarse step c at (3c + 2).5 and fine step f at (128 + 4f + 3).5, and TBH now
+follows kh_f, so the clamp lets go of B only at the fine hold, the last of the line. Code 109,
+for example, gives n = 158, so TH lifts S at 14.5 and THF lifts S_F at 251.5, and the line falls
+by 4 coarse steps and 30 fine ones from code 0's level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - staircase
+     - spill
+     - lead-in
+     - counted steps
+   * - coarse (ramp)
+     - clocks 256 to 296, 35 mV above the lead-in's start at 27 C (-10 mV at -20 C, 80 mV at 85 C)
+     - 5 steps from 0.803 V, clocks 297 to 311, while TR still holds T
+     - 32 steps of 23.1 mV from 0.919 V, clocks 0 to 95, then flat to 255
+   * - fine (ramp_f)
+     - 0.80 V from clock 256
+     - 32 steps of 8.69 mV, clocks 0 to 127
+     - 32 steps of 8.69 mV, clocks 128 to 255
+
+The fine step is set so that 31 fine steps meter 31/32 of a coarse step's charge, counting the
+capacitance that S and S_F carry besides CM and CMF: the fine step is the coarse step times
+C_S / (32 C_SF). The fine_step bench measures C_S and C_SF at mid-range on the extracted core and
+th_fine's schematic, 6.104 pF and 0.508 pF at tt, a ratio of 0.3758 (0.3757 at slow_cold and
+0.3759 at fast_hot; signoff sim of fine_step at the three corners before the table mode was
+committed, and the CI run prints the same figures).
+
+The coarse branch's code 0 is held three clocks after TR lets go of T, so TM1 must already meter
+at its steady lag then. The coarse staircase therefore climbs five lead-in steps while TR still
+holds T at vs, whose charge comes from vs, and its spill pedestal follows temperature (note
+Start of the coarse branch). The drain pin rests at 0 V in the table mode through its 100 Ohm.
+
+The gamma table maps codes 0 to 16 to n of 2 or less, so the table mode resolves 233 distinct
+levels of the 256, each within half a 10-bit step of the gamma curve. In the staircase mode
+ramp_f rests at 0 V, kh_f fires with kh, and TM1F adds only its drain junction and overlap to T.

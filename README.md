@@ -8,18 +8,26 @@ hand-written SPICE on the kit's sg13_hv devices and cap_cmim, and the controller
 SystemVerilog on sg13g2_stdcell, cosimulated in ngspice through d_cosim and Verilator.
 
 ```
-                 ramp
-                  │
-  vs ─ TR ──► T ─ TM1 ─ S ─ CM (5.5 pF) ─ vss      vdd ─ TH ─► S ─ TP1 ─► vss
-              │           S ─ one CM unit (0.5 pF) ─ drain
-              │
+                 ramp                                    ramp_f (table mode, 0 V otherwise)
+                  │                                        │
+  vs ─ TR ──► T ─ TM1 ─ S ─ CM (5.5 pF) ─ vss          T ─ TM1F ─ S_F ─ CMF (0.5 pF) ─ vss
+              │           S ─ one CM unit (0.5 pF) ─ drain      vdd ─ THF ─► S_F ─ TP1F ─► vss
+              │         vdd ─ TH ─► S ─ TP1 ─► vss
               CO (2 pF)
               │
   vb ─ TMR ─ TBH ─ TBR ─► B ─► TM2 gate     vdd ─ TP2 ─► X ─ TM2 ─ TD ─► vss
-                          B ─ TB ─► vss                   X ─ TG ──► line (2 kOhm, 10 pF)
+        (kh_f)            B ─ TB ─► vss                   X ─ TG ──► line (2 kOhm, 10 pF)
 
-  controller: line counter, code registers, hold comparators, phases ─► level shifters ─► switches
+  controller: line counter, gamma table, 10-bit code registers, coarse and fine hold comparators,
+              phases ─► level shifters ─► switches
 ```
+
+Khomet has two modes, chosen by the mode pin. In the staircase mode the staircase is the
+gamma curve and the controller holds it at the pixel code's step, as above. In the table mode the
+controller looks each code up in a gamma table of 10-bit codes n = 32c + f, TM1 meters c steps of
+a linear coarse staircase and TM1F f steps of a fine one from the same T, and CO sums both while B
+stays clamped until the fine hold (Khomet design, Table mode). The conversion is then linear,
+where TM1's lag is an offset, and the gamma comes from the table.
 
 The documents are in doc/: Khomet datasheet (the design in a page, pins, timing, every row with
 its figures, the error budget and the main curves), Khomet design (blocks, ports, timing and
@@ -124,7 +132,7 @@ which the tests and the model bench use. `.ci/run` installs the system packages,
 the tools, builds, tests and runs the whole sign-off.
 
 One bench at one corner runs with `make BENCH CORNER=NAME`, for example `make hold
-CORNER=fast_hot`. Benches: conv_gamma, conv_linear, crosstalk, hold, thresh, power, ls_flip, tgate_ron;
+CORNER=fast_hot`. Benches: conv_gamma, conv_linear, conv_table, fine_step, crosstalk, hold, thresh, power, ls_flip, tgate_ron;
 `make logic` runs the logic bench and `make gatesim` the logic benches on the synthesised
 netlist. `make flow` takes the controller through the stock OpenROAD flow with the project's
 flow/config.mk and SDC, times the routed layout at the slow and fast corners, and runs the logic
