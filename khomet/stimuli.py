@@ -52,6 +52,7 @@ class Staircase:
     gamma: float = 2.2
     drain: float = 0.0
     drain_tc: tuple = (ABSOLUTE_TC, 0.0)
+    mode = 0
 
     def rise(self, code):
         """The ramp above the first step, as a share of the span."""
@@ -80,8 +81,6 @@ class Staircase:
     def drain_at(self, celsius):
         return following(self.drain, self.drain_tc, celsius)
 
-    mode = 0
-
     def fine(self, clock):
         """ramp_f, which rests at 0 V in the staircase mode so that TM1F stays off."""
         return 0.0
@@ -89,7 +88,7 @@ class Staircase:
 
 def table_code(code, gamma=2.2):
     """The controller's gamma table: the 10-bit code n = 32 c + f of an 8-bit pixel code."""
-    return round((timing.TABLE_TOP) * (code / (timing.RAMP_STEPS - 1)) ** gamma)
+    return round(timing.TABLE_TOP * (code / (timing.RAMP_STEPS - 1)) ** gamma)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -99,10 +98,9 @@ class Table:
     The coarse one takes 32 steps of 3 clocks over clocks 0 to 95. Before them, while TR still
     holds T at vs, it climbs the same steps as a lead-in from r0, so that TM1 is close to its
     steady lag by code 0; the lead-in's charge comes from vs. During the spill it rests on a
-    pedestal above r0, which follows temperature. The
-    fine one rises one step every 4 clocks from clock 0. Its first 32 steps are a lead-in that
-    settles TM1F's lag and keeps the clamp carrying the fine current from the start, and the 32
-    from clock 128 on are counted.
+    pedestal above r0, which follows temperature. The fine one rises one step every 4 clocks from
+    clock 0. Its first 32 steps are a lead-in that settles TM1F's lag and keeps the clamp carrying
+    the fine current from the start, and the 32 from clock 128 on are counted.
     """
 
     r0: float = 0.803
@@ -287,7 +285,6 @@ _LEVELS = {"t_level": (1, 292, 40.0), "t_b_before": (1, 258, 60.0), "t_b_after":
            "t_restore_from": (1, 257, 40.0), "t_restore_to": (1, 258, 60.0)}
 _POWER = {"t_power_from": (1, 0, 0.0), "t_power_to": (2, 0, 0.0)}
 HOLD_PAUSES = ((0, 256, 22000.0), (0, 293, 18000.0))
-
 
 
 def table_marks(codes):

@@ -23,6 +23,7 @@ def coarse_hold_clock(n):
 def fine_hold_clock(n):
     return FINE_FIRST_CLOCK + FINE_CLOCKS * (n % COARSE_STEPS) + FINE_CLOCKS - 1
 
+
 # bench clock: first rising edge at 32 ns, reset released in the low phase before the third edge
 FIRST_EDGE_NS = 32.0
 RESET_RELEASE_NS = 144.0
