@@ -247,7 +247,8 @@ capacitance that S and S_F carry besides CM and CMF: the fine step is the coarse
 C_S / (32 C_SF). The fine_step bench measures C_S and C_SF at mid-range on the extracted core and
 th_fine's schematic, 6.104 pF and 0.508 pF at tt, a ratio of 0.3758 (0.3757 at slow_cold and
 0.3759 at fast_hot; signoff sim of fine_step at the three corners before the table mode was
-committed, and the CI run prints the same figures).
+committed). signoff runs no bench that no row uses, so CI does not run fine_step; ``make
+fine_step CORNER=tt`` does.
 
 The coarse branch's code 0 is held three clocks after TR lets go of T, so TM1 must already meter
 at its steady lag then. The coarse staircase therefore climbs five lead-in steps while TR still

@@ -368,8 +368,8 @@ Review of the table mode
 
 The table mode (gamma by table on a segmented charge-summing conversion) was reviewed before it
 was built, and two trials at tt on the eight-column deck checked parts of it (cases K1 to K4).
-The mode is not built yet, so most of these cases wait for its bench, conv_table, and stand on
-signoff/pending with the mode.
+Its first cut is now built, and the figures below come from the CI run (.ci/run on a clean
+clone) of commit 167d407 unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -385,15 +385,16 @@ signoff/pending with the mode.
      - the clamp opened at the coarse hold, so the fine branch's charge never reached B
      - high
      - the coarse branch holds first, the fine branch last, and TBH follows kh_f
-     - conv_table at tt, codes 36, 109, 146 and 219
-     - not built
+     - conv_table, codes 36, 109, 146 and 219, whose f exceeds their c
+     - errors of 0.30, 4.62, 3.40 and 0.28 mV at tt, none below -1.7 mV at any corner; the
+       41 mV shortfall of code 109 is gone
    * - T2
      - a release order that follows the code froze a different droop into B at each coarse
        boundary
      - high
      - sequential branches, coarse over clocks 0 to 95 and fine over 128 to 255
-     - conv_table, the step from gamma code 52 to 53
-     - not built
+     - conv_table, the step from gamma code 52 to 53 (row table_monotonic)
+     - 4.39, 1.67 and 6.41 mV at tt, slow_cold and fast_hot, 6.27 mV at 3.0 V
    * - T3
      - a diode shared by the eight clamps makes a line depend on its neighbours' codes
      - high
@@ -404,50 +405,58 @@ signoff/pending with the mode.
      - the table mode's budget left out the ff, 85 C, 3.0 V crossing
      - high
      - the crossing is mended first (case B1) and conv_table keeps it as a row
-     - conv_table at fast_hot and vdd 3.0 V
-     - the staircase mode's linear INL there is 2.27 mV (case B1); conv_table not built
+     - table_crossing, conv_table at fast_hot and vdd 3.0 V
+     - 10.33 mV against 12.5 mV; T less S at least 0.142 V
    * - T5
      - conv_table and conv_fine would push CI past 30 minutes
      - low
-     - conv_fine is a recorded make target, and CI time was won back (case B6)
+     - conv_fine is a recorded make target, not built yet, and CI time was won back (case B6)
      - the whole of .ci/run, timed
-     - see case B6
+     - 26 min 25 s on 8 cores (15 min 44 s before the table mode); conv_table runs at the three
+       corners and the crossing, and the flow now takes about 4.5 min, twice in CI
    * - T6
      - a fixed pedestal cannot meet a 0.25 LSB10 start-transient budget
      - low
-     - ramp_f has a lead-in, the coarse pedestal follows temperature or has a lead-in
-     - conv_fine at three corners
-     - not built
+     - ramp_f has a 32-step lead-in; the coarse branch has a 5-step lead-in and a pedestal that
+       follows temperature (note Start of the coarse branch)
+     - conv_table's first codes of each branch: codes 0, 36 and 52 (c = 0, f = 0, 14 and 31) for
+       the fine branch, 53 (c = 1) for the coarse one; conv_fine later
+     - fine branch within 0.85 mV of the line at every corner; the coarse branch's first step
+       (code 53) is 1.88, -0.27 and 3.40 mV off at tt, slow_cold and fast_hot, above the
+       0.5 LSB10 (0.8 mV) budget at tt and fast_hot
    * - T7
      - staircase mode fired kh_f at clock 7
      - low
      - in staircase mode kh_f fires with kh
      - conv_gamma and conv_linear with the fine branch in place
-     - not built
+     - gamma error 8.03, 9.09 and 14.80 mV (8.12, 9.08 and 14.86 mV without the fine branch, CI
+       run of 40eea94); linear INL 2.50, 2.49 and 5.23 mV (2.48, 2.44 and 5.22 mV)
    * - K1
      - the coarse branch's INL is its start state (-65 mV of bow with the linear pedestal)
      - high
-     - a coarse pedestal that follows temperature, or a coarse lead-in
-     - conv_table at every corner
-     - not built
+     - a 5-step coarse lead-in while TR holds T, and a pedestal that follows temperature
+     - conv_table at every corner, codes 36, 52, 53 and 109
+     - worst errors 4.62, 1.61 and 8.04 mV, the bow of the coarse start at codes 109 and 146;
+       the development runs are in note Start of the coarse branch
    * - K2
      - the coarse hold's kick can lift B above the clamp's level and lose fine charge
      - high
-     - 32 clocks or more between the last coarse and the first fine hold, and T screened from S
-     - conv_table's kick margin at every corner
-     - the screen is drawn (case B7): S to T 3.3 fF against 7.2 fF; conv_table not built
+     - 36 clocks between the last coarse and the first fine hold, and T screened from S
+     - table_kick_margin, conv_table at every corner and the crossing
+     - 57.9, 38.2 and 84.6 mV at tt, slow_cold and fast_hot, 90.3 mV at 3.0 V (at least 10 mV)
    * - K3
      - the shared drain pin couples holds between columns
      - medium
-     - the pin's source is 100 Ohm (case B8)
+     - the pin's source is 100 Ohm (case B8), and it rests at 0 V in the table mode
      - the row crosstalk in the staircase mode; conv_table with two neighbour code sets later
-     - 0.16 mV at tt (case B8)
+     - 0.166 mV at tt
    * - K4
      - the fine full scale depends on S_F's capacitance
      - medium
-     - the fine step is set from the extracted S_F
-     - conv_fine at three corners
-     - not built
+     - the fine step is the coarse step times C_S / (32 C_SF), from the fine_step bench
+     - fine_step at three corners; conv_fine at three corners later
+     - ratio 0.3758, 0.3757 and 0.3759 (signoff sim of fine_step before the table mode was
+       committed); conv_fine not built
 
 Review of the mended chain's gamma rows
 ---------------------------------------
