@@ -100,7 +100,7 @@ def chain_include(levels, start_level):
                     f"kp1 kh_b kh_b kr_b kc kb kp2_b kd vdd 0 core\n"
                     f"cx{column} x{column} 0 24f\n"
                     f"xtg{column} x{column} line{column} kg kg_b vdd 0 tgate\n"
-                    f"rline{column} line{column} load{column} 2k\n"
+                    f"rline{column} line{column} load{column} {LINE_RESISTANCE:g}\n"
                     f"cline{column} load{column} 0 10p\n")
         reads = [("t_start", "t", "t_start"), ("b_start", "b", "t_start"), ("t_prehold", "t", "t_prehold"), ("s_prehold", "s", "t_prehold"),
                  ("b_prehold", "b", "t_prehold"), ("b_held", "b", "t_held"), ("b_restored", "b", "t_restored"),

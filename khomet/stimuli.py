@@ -112,7 +112,6 @@ class Table:
     fine_step: float = 0.0
     gamma: float = 2.2
     mode = 1
-    first_step = 0.0
     span_tc = (0.0, 0.0)
     drain = 0.0
     drain_tc = (0.0, 0.0)
