@@ -185,6 +185,9 @@ The project needs the `signoff` command, which judges every row of the specifica
 corners and mismatch (`signoff help`). `make signoff` runs it whole on signoff/khomet.toml, whose
 limits come unchanged from the locked copy in signoff/khomet.limits.toml. signoff/khomet_core.toml
 judges the drawn core alone (DRC, LVS, extraction and linearity), with the locked
-signoff/khomet_core.limits.toml. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on signoff/pending, the one list of rows not yet met and parts not yet built, which CI prints.
+signoff/khomet_core.limits.toml. Its linearity row takes its figure from core_linear, a bench of
+the drawn core alone with its line switches and its phases from PWL sources. That bench is not
+built yet, so the row stands on signoff/pending and khomet_core ends SIGNOFF OPEN until it is. The
+command's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending, the one list of rows not yet met and parts not yet
+built, which CI prints.
