@@ -4,10 +4,10 @@ Khomet datasheet
 Khomet is an 8-bit gamma DAC for each of eight columns of a microdisplay data-line driver, in IHP
 SG13G2 with sg13_hv MOS and cap_cmim. A shared 256-step staircase rises once a line. Each column
 holds it by charge metering at the step that its pixel code selects, and a PMOS charge-metering
-follower puts that level on a 10 pF data line through 2 kOhm. There is no operational amplifier
-and no quiescent current. Power goes into charging the metering capacitors and the line once a
-line, the level shifters' edges and the controller's clock; the power row below gives it for one
-column at a 50 kHz line rate, logic included.
+follower puts that level on a 10 pF data line through 2 kOhm. There is no operational amplifier,
+and no quiescent current while vdd and vddl are both up. Power goes into charging the metering
+capacitors and the line once a line, the level shifters' edges and the controller's clock; the
+power row below gives it for one column at a 50 kHz line rate, logic included.
 
 In each column the NMOS TM1, gate on the staircase, meters charge from T into CM, so S follows
 the staircase one threshold lower and T falls by three times the rise of S (CM:CO is 12:4 units
@@ -35,7 +35,8 @@ Pins
      - analog supply
    * - vddl
      - 1.08 to 1.32 V
-     - logic supply
+     - logic supply, up whenever vdd is. With vddl at 0 V the level shifters' output stages draw
+       current from vdd
    * - vss
      - 0 V
      - ground
@@ -469,7 +470,7 @@ resolves 233 distinct levels of the 256, because codes 0 to 16 fall on n of 2 or
      - slow_cold
      - fast_hot
      - fast_hot, 3.0 V
-   * - worst line error, mV (code)
+   * - worst line error of conv_table's eight codes, mV (code)
      - 4.62 (109)
      - 1.61 (146)
      - 8.04 (109)
@@ -502,10 +503,11 @@ resolves 233 distinct levels of the 256, because codes 0 to 16 fall on n of 2 or
 
 Run: the CI run of commit 167d407, transistors, core extracted, the fine branch and the level
 shifters as schematics. The error is a bow of the coarse branch with its largest values at c = 4
-to 9 (codes 109 and 146), left by TM1's start into the coarse staircase (note Start of the
-coarse branch). The fine branch's codes at c = 0 (codes 36 and 52, f = 14 and 31) lie within
-0.85 mV of the line at every corner. The ideal step from code 52 to 53 is one 10-bit step,
-1.6 mV, and the coarse bow makes it up to four times that at the hot end.
+to 9 (codes 109 and 146), left by TM1's start into the coarse staircase (note Start of the coarse
+branch). Other codes of the coarse bow (c = 4 to 9) were not converted. The fine branch's codes at
+c = 0 (codes 36 and 52, f = 14 and 31) lie within 0.85 mV of the line at every corner. The ideal
+step from code 52 to 53 is one 10-bit step, 1.6 mV, and the coarse bow makes it up to four times
+that at the hot end.
 
 The staircase mode's rows were run with the fine branch in place. Its gamma and linear figures
 moved by less than 0.1 mV at tt, and the threshold's mid-code level by 4 mV. linearity_mismatch's

@@ -216,15 +216,15 @@ their applications" (section Applications: Linear charge-summing DAC), segmented
 and a fine branch that meter one after the other from the same T, while CO sums their charge and
 B stays clamped.
 
-The coarse branch is the staircase mode's chain on a coarse staircase of 32 steps of 23.1 mV,
-3 clocks each over clocks 0 to 95. The fine branch, th_fine, meters from T through TM1F (a copy of
-TM1) into CMF, one 0.5 pF unit, on ramp_f, which rises one fine step of 8.69 mV every 4 clocks
-from clock 0. Its first 32 steps are a lead-in that settles TM1F's lag and keeps the clamp
-carrying the fine current from the start, and the 32 from clock 128 on are counted. The
-controller holds coarse step c at (3c + 2).5 and fine step f at (128 + 4f + 3).5, and TBH now
-follows kh_f, so the clamp lets go of B only at the fine hold, the last of the line. Code 109,
-for example, gives n = 158, so TH lifts S at 14.5 and THF lifts S_F at 251.5, and the line falls
-by 4 coarse steps and 30 fine ones from code 0's level.
+The coarse branch is the staircase mode's chain on a coarse staircase of 32 steps of 23.125 mV from
+0.918625 V, one step above the last lead-in step, 3 clocks each over clocks 0 to 95. The fine
+branch, th_fine, meters from T through TM1F (a copy of TM1) into CMF, one 0.5 pF unit, on ramp_f,
+which rises one fine step of 8.69 mV every 4 clocks from clock 0. Its first 32 steps are a lead-in
+that settles TM1F's lag and keeps the clamp carrying the fine current from the start, and the 32
+from clock 128 on are counted. The controller holds coarse step c at (3c + 2).5 and fine step f at
+(128 + 4f + 3).5, and TBH now follows kh_f, so the clamp lets go of B only at the fine hold, the
+last of the line. Code 109, for example, gives n = 158, so TH lifts S at 14.5 and THF lifts S_F at
+251.5, and the line falls by 4 coarse steps and 30 fine ones from code 0's level.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +236,8 @@ by 4 coarse steps and 30 fine ones from code 0's level.
    * - coarse (ramp)
      - clocks 256 to 296, 35 mV above the lead-in's start at 27 C (-10 mV at -20 C, 80 mV at 85 C)
      - 5 steps from 0.803 V, clocks 297 to 311, while TR still holds T
-     - 32 steps of 23.1 mV from 0.919 V, clocks 0 to 95, then flat to 255
+     - 32 steps of 23.125 mV from 0.918625 V, one step above the last lead-in step, clocks 0
+       to 95, then flat to 255
    * - fine (ramp_f)
      - 0.80 V from clock 256
      - 32 steps of 8.69 mV, clocks 0 to 127

@@ -406,7 +406,8 @@ clone) of commit 167d407 unless a line says otherwise.
      - high
      - the crossing is mended first (case B1) and conv_table keeps it as a row
      - table_crossing, conv_table at fast_hot and vdd 3.0 V
-     - 10.33 mV against 12.5 mV; T less S at least 0.142 V
+     - 10.33 mV against 12.5 mV (the worst of conv_table's eight codes); T less S at least
+       0.142 V
    * - T5
      - conv_table and conv_fine would push CI past 30 minutes
      - low
@@ -436,7 +437,8 @@ clone) of commit 167d407 unless a line says otherwise.
      - high
      - a 5-step coarse lead-in while TR holds T, and a pedestal that follows temperature
      - conv_table at every corner, codes 36, 52, 53 and 109
-     - worst errors 4.62, 1.61 and 8.04 mV, the bow of the coarse start at codes 109 and 146;
+     - worst errors 4.62, 1.61 and 8.04 mV (the worst of conv_table's eight codes), the bow of
+       the coarse start at codes 109 and 146;
        the development runs are in note Start of the coarse branch
    * - K2
      - the coarse hold's kick can lift B above the clamp's level and lose fine charge

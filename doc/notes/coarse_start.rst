@@ -3,13 +3,15 @@ Start of the coarse branch
 
 In the table mode every coarse code is measured against code 0, which TM1 holds at clock 2, three
 clocks after TR lets go of T. By then TM1 must meter at the steady lag of the coarse slope
-(23.1 mV every 3 clocks), or the difference shows up as an offset of every later coarse step
+(23.125 mV every 3 clocks), or the difference shows up as an offset of every later coarse step
 against code 0, which endpoint correction turns into a bow with its largest error near c = 4
 to 9 (gamma codes 109 and 146).
 
 The runs below are development runs of conv_table (transistors, core extracted) on the working
 tree before the table mode was committed, with a development build of the controller's table
-mode in d_cosim. They were not kept; the figures of the committed design are the CI run's.
+mode in d_cosim. Each figure is the worst line error over the codes that conv_table converts,
+not over every code. The runs were not kept; the figures of the committed design are the CI
+run's.
 
 .. list-table::
    :header-rows: 1
@@ -65,10 +67,10 @@ step, not the 0.5 that the lag law gives for weak inversion, so five steps leave
 Fix
 ---
 
-The coarse staircase's lead-in starts at 0.803 V, high enough for TM1 to conduct at slow_cold,
-and climbs five steps (clocks 297 to 311) to code 0 at 0.919 V. During the spill it rests on a
-pedestal above the lead-in's first level that follows temperature through its resistor's tc1 and tc2
-(-10, 35 and 80 mV at -20, 27 and 85 C), which sets how far the strong-inversion start runs
-ahead. The pedestal was fitted at the three corners, which pair process with temperature, so
-the pairings they leave out are not covered yet. A start that does not depend on the corner
-needs more blanking clocks for the spill than the timing has.
+The coarse staircase's lead-in starts at 0.803 V, high enough for TM1 to conduct at slow_cold, and
+climbs five steps (clocks 297 to 311) to code 0 (Khomet design, Table mode). During the spill it
+rests on a pedestal above the lead-in's first level that follows temperature through its
+resistor's tc1 and tc2 (-10, 35 and 80 mV at -20, 27 and 85 C), which sets how far the
+strong-inversion start runs ahead. The pedestal was fitted at the three corners, which pair
+process with temperature, so the pairings they leave out are not covered yet. A start that does
+not depend on the corner needs more blanking clocks for the spill than the timing has.

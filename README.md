@@ -3,9 +3,10 @@
 Khomet is one column group of a microdisplay data-line driver in IHP SG13G2: an 8-bit gamma DAC
 for each of eight columns that holds a shared 256-step staircase by charge metering at the step
 its pixel code selects, and puts that level on a 10 pF data line through a PMOS charge-metering
-follower. It has no operational amplifier and no quiescent current. The analog blocks are
-hand-written SPICE on the kit's sg13_hv devices and cap_cmim, and the controller is
-SystemVerilog on sg13g2_stdcell, cosimulated in ngspice through d_cosim and Verilator.
+follower. It has no operational amplifier, and no quiescent current while vdd and vddl are both
+up. The analog blocks are hand-written SPICE on the kit's sg13_hv devices and cap_cmim, and the
+controller is SystemVerilog on sg13g2_stdcell, cosimulated in ngspice through d_cosim and
+Verilator.
 
 ```
                  ramp                                    ramp_f (table mode, 0 V otherwise)
@@ -104,15 +105,16 @@ rows of the staircase mode open, its four faults caught and the threshold compen
 8 cores.
 
 The table mode's rows (table_conversion_typical down to table_kick_margin) hold the table mode to
-the specification's gamma limits: 4.62 mV at tt against 6.25 mV, 1.61 and 8.04 mV at slow_cold
-and fast_hot and 10.33 mV at ff, 85 C and 3.0 V against 12.5 mV, with the step across the first
-coarse boundary positive at every corner and B at least 38 mV below the clamp's fine-current
-level after every coarse hold. The table mode is a first cut: its fine branch is a schematic
-beside the drawn core, its pedestal was fitted at the three corners, and its other corners,
-mismatch, the boundary DNL bench, the model's table mode and its datasheet curves are listed on
-signoff/pending as parts not built yet. The staircase mode's rows still hold with the fine branch
-in place. One of them moved: linearity_mismatch's worst sample is 10.08 mV (sample 3, code 219),
-where the last CI run before the table mode gave 5.50 mV at most (Khomet datasheet, Table mode).
+the specification's gamma limits: 4.62 mV at tt against 6.25 mV, 1.61 and 8.04 mV at slow_cold and
+fast_hot and 10.33 mV at ff, 85 C and 3.0 V against 12.5 mV (the worst of conv_table's eight
+codes), with the step across the first coarse boundary positive at every corner and B at least
+38 mV below the clamp's fine-current level after every coarse hold. The table mode is a first cut:
+its fine branch is a schematic beside the drawn core, its pedestal was fitted at the three
+corners, and its other corners, mismatch, the boundary DNL bench, the model's table mode and its
+datasheet curves are listed on signoff/pending as parts not built yet. The staircase mode's rows
+still hold with the fine branch in place. One of them moved: linearity_mismatch's worst sample is
+10.08 mV (sample 3, code 219), where the last CI run before the table mode gave 5.50 mV at most
+(Khomet datasheet, Table mode).
 
 The crossings that the three corners leave out were run once outside CI (Crossings). The one
 that used to miss, linearity at ff, 85 C and vdd 3.0 V, is now the project's row
